@@ -1,0 +1,202 @@
+nanrtd_mirror block bench
+
+vavdd AVDD 0 {vdd}
+
+* VBP replica: four units as diodes, PTAT sink of four unit currents
+xdp1 VBP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 L=15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp2 VBP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 L=15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp3 VBP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 L=15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp4 VBP VBP AVDD AVDD sky130_fd_pr__pfet_01v8 L=15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bvbp VBP 0 i=4*1.46u*(temper+273.15)/300.15
+
+* VBC replica: the cascode's twin under a PTAT drop of 400k x 1.46 uA
+* The unit's VDSAT is 0.32 to 0.43 V, so its drain is held 0.53 to 0.74 V below AVDD.
+rvbc AVDD vbcs 400k
+xdc VBC VBC vbcs AVDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bvbc VBC 0 i=1.46u*(temper+273.15)/300.15
+
+* range pins through 1k
+vr3 r3s 0 dc 0
+vr2 r2s 0 dc 0
+vr1 r1s 0 dc 0
+vr0 r0s 0 dc 0
+rr3 r3s RANGE3 1k
+rr2 r2s RANGE2 1k
+rr1 r1s RANGE1 1k
+rr0 r0s RANGE0 1k
+
+xmir AVDD 0 VBP VBC RANGE3 RANGE2 RANGE1 RANGE0 IS IR nanrtd_mirror
+
+* loads; vms and vmr measure current, lift the output and inject AC
+vms IS ns dc 0 ac 1
+vmr IR nr dc 0 ac 1
+xrs ns 0 0 nanrtd_rsense
+xrr nr 0 0 nanrtd_rsense
+
+.control
+set num_threads=1
+
+let is_ua = vector(16)
+let ir_ua = vector(16)
+let steps = vector(16)
+let vhi = 0
+let code = 0
+let bit3 = 0
+let bit2 = 0
+let bit1 = 0
+let bit0 = 0
+let bias_ok = 1
+let vds_unit_v = 0
+let i_unit_ua = 0
+let target = 0
+let lifted_s = 0
+let top = 0
+let bottom = 0
+let lifted_r = 0
+let index = 0
+let swing_s = 0
+let swing_r = 0
+let rout_s = 0
+let rout_r = 0
+let rout15_s = 0
+let rout15_r = 0
+let i_s_ua = 0
+let i_r_ua = 0
+let inl_s = 0
+let inl_r = 0
+let inl_lsb = 0
+let ratio_pct = 0
+let unit_s_ua = 0
+let unit_r_ua = 0
+let margin_v = 0
+let need_v = 0
+let rout_mohm = 0
+let rout15_mohm = 0
+
+op
+let vhi = v(AVDD)
+
+* CODE STEP
+while code lt 16
+  let bit3 = floor(code/8)
+  let bit2 = floor((code - 8*bit3)/4)
+  let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
+  let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+  alter vr3 dc = vhi*bit3
+  alter vr2 dc = vhi*bit2
+  alter vr1 dc = vhi*bit1
+  alter vr0 dc = vhi*bit0
+  op
+  let is_ua[code] = 1e6*i(vms)
+  let ir_ua[code] = 1e6*i(vmr)
+
+  * bias guard, every op: unit drain and unit current in their windows
+  let vds_unit_v = v(AVDD) - v(xmir.dsb_0)
+  let i_unit_ua = 1e6*(i(vms) + i(vmr))/(2*(16 + code))
+  let bias_ok = bias_ok * (vds_unit_v gt 0.45) * (vds_unit_v lt 0.85)
+  let bias_ok = bias_ok * (i_unit_ua gt 1.1) * (i_unit_ua lt 2.2)
+  let code = code + 1
+end
+
+* INL, endpoint fit, in each output's own LSB
+let inl_s = vecmax(abs(is_ua - is_ua[0] - steps*(is_ua[15] - is_ua[0])/15))/((is_ua[15] - is_ua[0])/15)
+let inl_r = vecmax(abs(ir_ua - ir_ua[0] - steps*(ir_ua[15] - ir_ua[0])/15))/((ir_ua[15] - ir_ua[0])/15)
+let inl_lsb = inl_s
+if inl_r gt inl_s
+  let inl_lsb = inl_r
+end
+let i_s_ua = is_ua[8]
+let i_r_ua = ir_ua[8]
+let ratio_pct = 100*(is_ua[8]/ir_ua[8] - 1)
+let unit_s_ua = is_ua[1] - is_ua[0]
+let unit_r_ua = ir_ua[1] - ir_ua[0]
+
+* ROUT AND HEADROOM AT CODE 15
+ac lin 1 1 1
+let rout15_s = 1e-6*mag(v(IS))/mag(i(vms))
+let rout15_r = 1e-6*mag(v(IR))/mag(i(vmr))
+
+* Each output is lifted by its series source until its current is 1 % low. The
+* search spans a need of 0.25 to 0.75 V; in HSPICE mode every dc point is a fresh op.
+op
+let target = 0.99*i(vms)
+let lifted_s = v(IS)
+let bottom = vhi - 0.75 - lifted_s
+let top = vhi - 0.25 - lifted_s
+dc vms $&bottom $&top 0.005
+let current = i(vms)
+let vout = v(IS)
+let index = 1
+if current[0] lt target
+  let index = length(vout)
+end
+while index lt length(vout)
+  if current[index] lt target
+    let swing_s = vout[index-1] + (vout[index] - vout[index-1])*(target - current[index-1])/(current[index] - current[index-1]) - lifted_s
+    break
+  end
+  let index = index + 1
+end
+
+op
+let target = 0.99*i(vmr)
+let lifted_r = v(IR)
+let bottom = vhi - 0.75 - lifted_r
+let top = vhi - 0.25 - lifted_r
+dc vmr $&bottom $&top 0.005
+let current = i(vmr)
+let vout = v(IR)
+let index = 1
+if current[0] lt target
+  let index = length(vout)
+end
+while index lt length(vout)
+  if current[index] lt target
+    let swing_r = vout[index-1] + (vout[index] - vout[index-1])*(target - current[index-1])/(current[index] - current[index-1]) - lifted_r
+    break
+  end
+  let index = index + 1
+end
+let margin_v = swing_s
+if swing_r lt swing_s
+  let margin_v = swing_r
+end
+let need_v = vhi - (lifted_s + swing_s)
+if vhi - (lifted_r + swing_r) gt need_v
+  let need_v = vhi - (lifted_r + swing_r)
+end
+
+* ROUT AT CODE 8
+alter vr3 dc = vhi
+alter vr2 dc = 0
+alter vr1 dc = 0
+alter vr0 dc = 0
+ac lin 1 1 1
+let rout_s = 1e-6*mag(v(IS))/mag(i(vms))
+let rout_r = 1e-6*mag(v(IR))/mag(i(vmr))
+let rout_mohm = rout_s
+if rout_r lt rout_s
+  let rout_mohm = rout_r
+end
+let rout15_mohm = rout15_s
+if rout15_r lt rout15_s
+  let rout15_mohm = rout15_r
+end
+
+* failing values when the bias left its window
+if bias_ok lt 0.5
+  let inl_lsb = 99
+  let ratio_pct = 99
+  let margin_v = -1
+  let need_v = 99
+  let rout_mohm = 0
+  let rout15_mohm = 0
+end
+
+print bias_ok vds_unit_v i_unit_ua
+print i_s_ua i_r_ua unit_s_ua unit_r_ua
+print inl_lsb inl_s inl_r ratio_pct
+print margin_v need_v rout_mohm rout15_mohm
+.endc
+
+.end

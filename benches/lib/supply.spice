@@ -1,0 +1,1 @@
+vavdd avdd 0 dc {vdd} ac 0

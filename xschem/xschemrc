@@ -1,0 +1,3 @@
+# kit settings first, then this project's cells
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
