@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist channel unit signoff test clean
+.PHONY: all netlist channel unit signoff test records clean
 
 all: netlist
 
@@ -20,6 +20,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 # the main function: the whole channel at typical, from power-up
 channel: netlist
 	signoff sim signoff/nanrtd.toml channel --corner tt
+
+# design-review records, outside CI: each result is entered in doc/design_review.rst
+records: netlist
+	signoff sim signoff/nanrtd.toml stab_inp --corner tt,ss_cold --out build/records/stab_inp
+# R2: stab and kick at the lowest and highest quiescent current found by the ratio bench over
+# 60 samples (seed families 1 to 30, two samples each, at tt): sample 240002 (53.4 uA) and 250001
+# (81.6 uA); each --seed family runs its two samples and the nominal point
+	signoff sim signoff/nanrtd.toml stab kick --corner tt --seed 24 --samples 2 --out build/records/r2_low
+	signoff sim signoff/nanrtd.toml stab kick --corner tt --seed 25 --samples 2 --out build/records/r2_high
 
 unit:
 	python3 -m pytest -q tests

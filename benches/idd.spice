@@ -15,6 +15,7 @@ set code = 15
 .include lib/code.ctl
 op
 .include lib/guard.ctl
+.include lib/dc_state.ctl
 tran 10n 20u
 wrdata idd.dat i(vavdd)
 echo "rec idd 10e-6 20e-6"

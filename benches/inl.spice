@@ -15,6 +15,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   .include lib/code.ctl
   op
   .include lib/guard.ctl
+  .include lib/dc_state.ctl
   let is = i(vret)
   let ir = @r.xdut.xrref.xr1.rbody[i]
   echo "rec inl $code $&is $&ir"

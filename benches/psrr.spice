@@ -17,6 +17,7 @@ alter vavdd acmag=1
 alter vsels dc = $vd
 op
 .include lib/guard.ctl
+.include lib/dc_state.ctl
 ac lin 1 100k 100k
 let h_re = real(v(out_s))
 let h_im = imag(v(out_s))
@@ -31,6 +32,7 @@ alter vsels dc = 0
 alter vselr dc = $vd
 op
 .include lib/guard.ctl
+.include lib/dc_state.ctl
 ac lin 1 100k 100k
 let h_re = real(v(out_r))
 let h_im = imag(v(out_r))

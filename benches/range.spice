@@ -17,6 +17,7 @@ foreach code 7 8 9
     .include lib/strip_temp.ctl
     op
     .include lib/guard.ctl
+    .include lib/dc_state.ctl
     let vs = v(out_s)
     let vr = v(out_r)
     echo "rec range $code $tstrip $&vs $&vr"

@@ -13,6 +13,7 @@ foreach tstrip 0 27 55 85 110
   .include lib/strip_temp.ctl
   op
   .include lib/guard.ctl
+  .include lib/dc_state.ctl
   let rs = (v(tf) - v(tb)) / i(vret)
   let rref = v(xdut.ir) / abs(@r.xdut.xrref.xr1.rbody[i])
   let vs = v(out_s)

@@ -85,11 +85,21 @@ def test_ratio_garbled_field_fails():
 
 
 def test_guard_fails_every_figure(tmp_path):
-    (tmp_path / "run.log").write_text(ratio_log(guard="guard: a buffer does not follow its input"))
+    (tmp_path / "run.log").write_text(ratio_log({110: 0.012}, guard="guard: a buffer does not follow its input"))
     code, values = run(tmp_path, "ratio")
     assert code == 0
-    assert values["err_pct"] == [figures.HIGH]
-    assert set(values["iq_ua"]) == {figures.LOW}
+    # each figure on its failing side, moved on by what the untrusted run measured
+    assert values["err_pct"] == pytest.approx([figures.HIGH + 1.2], rel=1e-9)
+    assert values["err_1pt_pct"] == pytest.approx([figures.HIGH + 1.2], rel=1e-9)
+    assert values["iq_ua"] == pytest.approx([figures.LOW - 80, figures.LOW - 90] * 5, rel=1e-9)
+
+
+def test_untripped_figures_are_as_measured(tmp_path):
+    (tmp_path / "run.log").write_text(ratio_log({110: 0.012}))
+    code, values = run(tmp_path, "ratio")
+    assert code == 0
+    assert values["err_pct"] == pytest.approx([1.2], rel=1e-6)
+    assert values["iq_ua"] == pytest.approx([80, 90] * 5, rel=1e-9)
 
 
 def test_missing_log_fails(tmp_path):

@@ -285,7 +285,7 @@ def step(text, folder):
 
 BENCHES = {"ratio": ratio, "psrr": psrr, "kick": kick, "range": range_, "inl": inl, "headroom": headroom,
            "idd": idd, "startup": startup, "channel": channel, "step": step}
-# What a figure gets when a guard trips: the side on which it fails.
+# What a figure gets when a guard trips: the side on which it fails (see judged).
 FAILING = {"err_pct": HIGH, "err_1pt_pct": HIGH, "ripple_pct": HIGH, "iq_ua": LOW, "strip_100k_db": LOW,
            "strip_1m_db": LOW, "ref_100k_db": LOW, "ref_1m_db": LOW, "strip_settle_ns": HIGH, "ref_settle_ns": HIGH,
            "vout_min_v": LOW, "vout_max_v": HIGH, "inl_lsb": HIGH, "margin_v": LOW, "probe_mv": HIGH, "idd_top_ua": HIGH,
@@ -293,14 +293,22 @@ FAILING = {"err_pct": HIGH, "err_1pt_pct": HIGH, "ripple_pct": HIGH, "iq_ua": LO
            "overshoot_strip_pct": HIGH, "overshoot_ref_pct": HIGH}
 
 
+def judged(name, value, tripped):
+    """The figure as printed: under a tripped guard, its failing side moved on by the untrusted
+    measurement, so that a failing run still shows what it measured (and that mismatch acts)."""
+    if not tripped:
+        return value
+    return FAILING[name] + abs(value) if FAILING[name] > 0 else FAILING[name] - abs(value)
+
+
 def lines(bench, text, folder):
     figures, lists = BENCHES[bench](text, folder)
     tripped = guards(text)
     out = [f"* {trip}" for trip in tripped]
     for name, value in figures.items():
-        out.append(f"{name} = {FAILING[name] if tripped else value:.6g}")
+        out.append(f"{name} = {judged(name, value, tripped):.9g}")
     for name, values in lists.items():
-        out += [f"{name} = {FAILING[name] if tripped else value:.6g}" for value in values]
+        out += [f"{name} = {judged(name, value, tripped):.9g}" for value in values]
     return out
 
 

@@ -16,12 +16,15 @@ end
 if g_iqs < 20u or g_iqs > 200u or g_iqr < 20u or g_iqr > 200u
   echo "guard: a buffer's quiescent current is out of its window"
 end
-* the strip current against the reference's own law, (16 + code) x K x VT ln 8 / RREF, with K the
-* unit's share of VT ln 8 / R1; a current 10 % off trips it where no ratio can see it
+* the strip current against the reference core's own current, (16 + code) x K x I(R1) with K the
+* unit's share of the core's current (4/15): the mirror must follow the core. Mismatch and the
+* units' VDS move it by 1.3 % rms about a mean of -1.4 % at ss_cold, and by -3.8 % at worst over
+* 30 seeds and every code; a window of 6 % still trips on a current 10 % off, where no ratio can
+* see it. The core's current itself is not held to VT ln 8 / R1 here: the amplifier's offset
+* moves it by 2.5 % rms, a spread that the ratio cancels.
 let g_units = 16 + 8 * (v(r3) gt v(avdd) / 2) + 4 * (v(r2) gt v(avdd) / 2) + 2 * (v(r1) gt v(avdd) / 2) + (v(r0) gt v(avdd) / 2)
-let g_rref = v(xdut.ir) / abs(@r.xdut.xrref.xr1.rbody[i])
-let g_share = g_istrip * g_rref / (g_units * (v(thm8) - v(thm1)))
-if g_share < 0.96 * 0.2667 or g_share > 1.04 * 0.2667
-  echo "guard: the strip current is off the reference's law"
+let g_share = g_istrip / (g_units * abs(@r.xdut.xref.xr1a.rbody[i]))
+if g_share < 0.94 * 0.2667 or g_share > 1.06 * 0.2667
+  echo "guard: the strip current does not follow the reference core"
 end
 echo "rec guard $&g_istrip $&g_iqs $&g_iqr $&g_share"

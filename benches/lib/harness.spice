@@ -20,8 +20,5 @@ xrs tf tb 0 nanrtd_rsense
 vret tb tr dc 0
 rret tr 0 5
 
-* BENCH THERMOMETER
-.include thermometer.spice
-
 * ADC INPUT
 xadc out_s out_r smp sels selr rst dvdd 0 adc_load

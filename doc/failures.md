@@ -14,3 +14,76 @@ In a first trial on the two-loop case, the inner loop was broken with the outer 
 At low frequency the outer loop's gain then cancels what is injected, and the inner loop read
 -120 dB instead of 19 dB. Every loop that encloses the one measured is now opened for AC and held
 at its operating point (1 GH to its node, 1 F to ground), as in the stability bench.
+
+## Reference: a PMOS diode on VBP moved the current 7 %/V
+The first reference set VBP with a plain PMOS diode over an NMOS sink. The sink's VDS followed AVDD,
+and the unit current moved 7 %/V. VBP is now set by a replica unit and cascode whose drain a
+follower (MF1) holds at the mirror's drain voltage, with the sink current taken from the core.
+
+## Reference: the follower's body on AGND coupled the supply in
+With its body on AGND the LVT follower's threshold moved with its source voltage, and so with AVDD:
+8.7 %/V. Its body now sits on its source in a deep n-well.
+
+## Reference: a second stable state at 40 times the current
+The first core, in weak inversion, had a second operating point with the amplifier's output railed
+and about 40 times the PTAT current. The core now runs in strong inversion, and an anti-latch device
+(MK) pulls the amplifier's output back when VGL runs away. MK's gate first sat on an internal node
+and leaked current into R1's top; it now sits on VGL.
+
+## Reference: start-up limit cycle at ff, 0 C
+A single weak pull-up and a one-unit detector oscillated at ff and 0 C: the detector turned off
+the pull-up before the core held itself on, and the core fell back. The pull-up is now a stack of
+eight long PMOS, and the detector four units, so that it holds SU low only once the core carries
+a good part of its current.
+
+## Reference: 1.1 mV offset from unequal load VSG
+The amplifier's loads first ran at different VSG, which showed as 1.1 mV of offset across R1. The
+load devices are now matched in size and current.
+
+## Reference: PSRR at 100 kHz short of 40 dB
+The unit current moved 2.2, 4.5 and 1.3 %/V at 100 kHz (tt, ss_cold, ff_hot), against 0.4 %/V in
+the plan: the follower sink MF2's VDS tracks AVDD, and the VBP loop crossed only at 60 to 80 kHz
+with the mirror's 30 pF of gates on it, so the channel's PSRR rows read 39.3 and 33.9 dB at tt and
+ss_cold. The VBP loop is now closed on VS, isolated from the gates by MR1 (W 0.42, L 10, gate on
+AVDD): bench psrr of `signoff run` reads 58.5, 53.9 and 60.8 dB at 100 kHz (tt, ss_cold, ff_hot).
+
+## Mirror: the cascode bias too close to AVDD
+The mirror's steering trim puts a dump cascode beside each unit, and the gate-line inverters use
+VBC as their low rail, so VBC must sit 0.5 to 0.75 V below AVDD (at least 0.9 V of swing for the
+inverters). The reference's first VBC, 0.25 to 0.35 V below AVDD, left the W4 L15 unit in triode
+(VDSAT 0.32 to 0.49 V). The reference's VBC divider now drops 38 segments of R1's current.
+
+## Buffer: unity-gain frequency 2.2 MHz, not 5 MHz
+At 5 MHz the main loop had 28 to 33 degrees. The unity-gain frequency was brought down to 2.2 MHz,
+where the main loop has 60 degrees or more at every corner, and the kick settles within its limit.
+
+## Buffer: the pull-down loop alone at -80 degrees
+The EAD loop had no margin with a large input pair. A smaller EAD pair moved its pole up.
+
+## Buffer: the pull-up loop
+The EAU loop needed a zero: RM and CM on EAU's output, and MP at L = 0.25 um for a faster gate.
+
+## Buffer: input pair in triode at ff_hot
+At ff, 100 C the pair's load dropped too little voltage and the pair went into triode. The load is
+now an LVT pair of 450 um2.
+
+## Buffer: EAU mirror margin
+The EAU mirror had no headroom with LVT devices at ff; MP and MUP are pfet_01v8.
+
+## Buffer: model bins
+Some sizes fell outside the kit's binned models (an nfet W 0.42 L 20 gave a bad Pclm; LVT of 2 um
+fingers at L 1). The sizes were moved into bins that the kit's model describes well.
+
+## Buffer: keeper current
+A keeper of 68 nA shifted the quiescent current. Keepers are now 15 to 32 nA.
+
+## Guard: the reference's law tripped on valid seeds
+The first guard held the strip current to (16 + code) x K x VT ln 8 / RREF within 4 %, with VT ln 8
+from a bench thermometer. The reference amplifier's offset moves the core's current by 2.4 to 2.6 %
+rms (30 seeds a corner), so 4 of 30 seeds at tt and 7 of 30 at ss_cold tripped it on a sound
+operating point, and ratio_error and mirror_inl failed there. A window wide enough for that spread
+no longer sees a current 10 % low. The guard now holds the strip current to the core's own
+current through R1 within 6 % (the mirror's law: 1.3 % rms, -3.8 % at worst over 30 seeds, every
+code and three corners), and a DC-state check runs 5 us of transient from the operating point: a
+transient operating point stopped at 10 us moved the strip current by 15 % there and read 17 %
+off the mirror's law, where a sound one moves it by under 3 ppm.
