@@ -96,8 +96,8 @@ taken up with the first transistor-level build. Every figure here is from the sc
      - minor
      - The channel samples each output twice.
      - CI's own time, which ``.ci/run`` prints on its last line: 27 min 6 s on a clean clone, eight
-       simulations at a time (22.5 min for the rows, 4.5 min for the faults; README). The longest single simulation is stab's,
-       17 to 24 CPU-minutes a corner, not the channel's.
+       simulations at a time (22.5 min for the rows, 4.5 min for the faults; README). The longest
+       single simulation is stab's, 17 to 24 CPU-minutes a corner, not the channel's.
    * - C1
      - A start-up that fires through a capacitor starts on the 1 us ramp but not on the 1 ms one,
        where the final current is leakage and already within 1 % of itself, so the row reads about

@@ -37,7 +37,8 @@ def test_transient_operating_point_trips(tmp_path):
 
 
 def test_half_settled_operating_point_trips(tmp_path):
-    # 5 us of transient (one time constant): 63 % of the way, then 5 us on it moves by about 37 / 63
+    # 5 us of transient (one time constant) reaches 1 - 1/e of the DC current; 5 us on it is at
+    # 1 - 1/e^2, a drift of (1 - 1/e^2) / (1 - 1/e) - 1 = 1/e
     current, drift, tripped = simulate(tmp_path, "optran 0 0 0 10n 5u 0")
     assert current == pytest.approx(50e-6 * (1 - 2.718281828 ** -1), rel=0.05)
     assert drift == pytest.approx(2.718281828 ** -1, rel=0.1)

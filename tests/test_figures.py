@@ -34,6 +34,8 @@ def ratio_log(errors=None, ripple=(0, 0), guard=""):
     for t in (0, 27, 55, 85, 110):
         rs, rref, vr = 10e3 * (1 + 5e-4 * (t - 27)), 9.9e3, 0.35
         vs = vr * rs / rref * (1 + errors.get(t, 0))
+        lines.append("rec guard 3.5e-05 8.0e-05 9.0e-05 0.266")
+        lines.append("rec dc_state 1e-6")
         lines.append(f"rec ratio {t} {vs} {vr} {rs} {rref} 80e-6 90e-6 {ripple[0] * vs} 0 {ripple[1] * vr} 0")
     return "\n".join(lines) + "\n"
 
@@ -100,6 +102,24 @@ def test_untripped_figures_are_as_measured(tmp_path):
     assert code == 0
     assert values["err_pct"] == pytest.approx([1.2], rel=1e-6)
     assert values["iq_ua"] == pytest.approx([80, 90] * 5, rel=1e-9)
+
+
+def test_missing_dc_state_record_fails(tmp_path):
+    text = "\n".join(line for line in ratio_log().split("\n") if not line.startswith("rec dc_state"))
+    (tmp_path / "run.log").write_text(text)
+    code, values = run(tmp_path, "ratio")
+    assert code != 0
+    assert not values
+
+
+def test_empty_guard_record_fails(tmp_path):
+    # what ngspice leaves when a guard's probe is missing: the record without its numbers
+    (tmp_path / "run.log").write_text(ratio_log().replace("rec dc_state 1e-6", "rec dc_state ", 1))
+    code, _ = run(tmp_path, "ratio")
+    assert code != 0
+    (tmp_path / "run.log").write_text(ratio_log().replace("rec guard 3.5e-05 8.0e-05 9.0e-05 0.266", "rec guard 3.5e-05 8.0e-05 9.0e-05", 1))
+    code, _ = run(tmp_path, "ratio")
+    assert code != 0
 
 
 def test_missing_log_fails(tmp_path):

@@ -301,8 +301,27 @@ def judged(name, value, tripped):
     return FAILING[name] + abs(value) if FAILING[name] > 0 else FAILING[name] - abs(value)
 
 
+# The benches whose decks include lib/guard.ctl ('rec guard' with four numbers after each operating
+# point) and lib/dc_state.ctl ('rec dc_state' with one). ngspice goes on past a probe it cannot
+# find, leaving the record's fields empty and the guard silent, so each record must be whole.
+GUARDED = {"ratio": 4, "psrr": 4, "kick": 4, "range": 4, "inl": 4, "idd": 4, "startup": 4}
+DC_STATE = {"ratio", "psrr", "range", "inl", "idd"}
+
+
+def guard_records(bench, text):
+    """Raise BenchError unless every guard of the bench left a whole record."""
+    checks = ([("guard", GUARDED[bench])] if bench in GUARDED else []) + ([("dc_state", 1)] if bench in DC_STATE else [])
+    for kind, count in checks:
+        found = records(text, kind)
+        if not found:
+            raise BenchError(f"{bench}: no 'rec {kind}' record, so its guard did not run")
+        for fields in found:
+            numbers(fields, count, f"rec {kind}")
+
+
 def lines(bench, text, folder):
     figures, lists = BENCHES[bench](text, folder)
+    guard_records(bench, text)
     tripped = guards(text)
     out = [f"* {trip}" for trip in tripped]
     for name, value in figures.items():

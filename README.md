@@ -69,7 +69,7 @@ figure is the schematic's. model_agreement has no figure: the real-number model 
 
 Time: that whole run took 37 min for the rows and 7 min for the two planted faults, five
 simulations at a time on 8 cores that two record runs shared. `.ci/run` prints its own time on its
-last line: on a clean clone of this commit's parent, with eight simulations at a time, it took
+last line: on a clean clone of commit ae6b606, with eight simulations at a time, it took
 27 min 6 s (22.5 min for the rows, 4.5 min for the faults) and gave the same table.
 
 ## Ports

@@ -87,3 +87,9 @@ current through R1 within 6 % (the mirror's law: 1.3 % rms, -3.8 % at worst over
 code and three corners), and a DC-state check runs 5 us of transient from the operating point: a
 transient operating point stopped at 10 us moved the strip current by 15 % there and read 17 %
 off the mirror's law, where a sound one moves it by under 3 ppm.
+
+## Guard: a missing probe left the guard silent
+ngspice goes on past a vector it cannot find: the guard's comparison is then never made and its
+record line comes out with empty fields, so a misnamed probe would have let every operating point
+pass. figures.py now requires a whole 'rec guard' record (and 'rec dc_state' where the bench has
+the DC-state check) and fails the run without one (tests/test_figures.py).
