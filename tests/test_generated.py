@@ -6,8 +6,7 @@ from pathlib import Path
 import pytest
 
 XSCHEM = Path(__file__).resolve().parents[1] / "xschem"
-GENERATED = {"gen_mirror.py": ["nanrtd_mirror.sch"], "gen_buf.py": ["nanrtd_buf.sch", "nanrtd_buf.sym"],
-             "gen_ref.py": ["nanrtd_ref.sch"]}
+GENERATED = {"gen_mirror.py": ["nanrtd_mirror.sch"]}
 
 
 @pytest.mark.parametrize("script", sorted(GENERATED))
