@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist channel unit signoff test records clean
+.PHONY: all netlist channel unit signoff test records nodesets clean
 
 all: netlist
 
@@ -16,6 +16,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# the mirror's layout from its Magic script; Magic exits 0 after a script error, so the old GDS
+# goes first and a missing one fails
+.PHONY: layout layout-plot
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/nanrtd_mirror.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/nanrtd_mirror.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/nanrtd_mirror.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# its picture for the datasheet
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/nanrtd_mirror.gds doc/plots/mirror_layout.png
 
 # the main function: the whole channel at typical, from power-up
 channel: netlist
@@ -29,6 +43,25 @@ records: netlist
 # (81.6 uA); each --seed family runs its two samples and the nominal point
 	signoff sim signoff/nanrtd.toml stab kick --corner tt --seed 24 --samples 2 --out build/records/r2_low
 	signoff sim signoff/nanrtd.toml stab kick --corner tt --seed 25 --samples 2 --out build/records/r2_high
+
+# operating-point starting points, taken at ss_cold (every corner converges from there);
+# run again after a change of a cell's nets
+nodesets: netlist
+	signoff sim signoff/nanrtd.toml nodesets --corner ss_cold --out build/nodesets
+	python3 benches/lib/nodesets.py build/nodesets/spec/nodesets/ss_cold/nodes.txt benches/lib
+
+# block benches at the specification's crossings, outside CI (doc/crossings.md); tt and ff_hot
+# run beside them for comparison
+.PHONY: crossings
+crossings: netlist
+	@mkdir -p build/crossings; status=0; \
+	corners=tt,ff_hot,ss_cold,ff_hot_1v62,ss_rclow_cold_1v62,ss_rclow_cold_1v98,ss_rclow_hot_1v62,ss_rclow_hot_1v98; \
+	corners=$$corners,ff_rchigh_cold_1v62,ff_rchigh_cold_1v98,ff_rchigh_hot_1v62,ff_rchigh_hot_1v98; \
+	for bench in blk_ref blk_mirror blk_buf; do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corners -j 3 --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1 || status=1; \
+	  cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 unit:
 	python3 -m pytest -q tests

@@ -1,7 +1,9 @@
 nanrtd mirror headroom: how far each output can rise before its current falls 1 %
 .include lib/harness.spice
 .include lib/supply.spice
+.include lib/nodeset_top.spice
 .include lib/probed.spice
+.include lib/nodeset_probed.spice
 
 vsels sels 0 dc 0
 vselr selr 0 dc 0

@@ -1,6 +1,7 @@
 nanrtd supply current at code 15, from a transient after settling
 .include lib/harness.spice
 .include lib/supply.spice
+.include lib/nodeset_top.spice
 
 vsels sels 0 dc 0
 vselr selr 0 dc 0

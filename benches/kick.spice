@@ -1,6 +1,7 @@
 nanrtd ADC kickback: a discharged 2 pF connects to each output in turn
 .include lib/harness.spice
 .include lib/supply.spice
+.include lib/nodeset_top.spice
 
 * ADC SEQUENCE, 100 ps edges: reset, connect OUT_S, reset, connect OUT_R
 * each output is tracked for 2 us so that its settled value is known

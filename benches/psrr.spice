@@ -1,6 +1,7 @@
 nanrtd supply rejection from AVDD to each output, ADC switch closed on that output
 .include lib/harness.spice
 .include lib/supply.spice
+.include lib/nodeset_top.spice
 
 vsels sels 0 dc 0
 vselr selr 0 dc 0

@@ -1,6 +1,7 @@
 nanrtd output range: codes 7 to 9, strip 0 to 110 C
 .include lib/harness.spice
 .include lib/supply.spice
+.include lib/nodeset_top.spice
 
 vsels sels 0 dc 0
 vselr selr 0 dc 0

@@ -1,6 +1,7 @@
 nanrtd ratio error at code 8, strip 0 to 110 C, with the supply-ripple term
 .include lib/harness.spice
 .include lib/supply.spice
+.include lib/nodeset_top.spice
 
 * ADC idle
 vsels sels 0 dc 0
@@ -13,9 +14,9 @@ foreach tstrip 0 27 55 85 110
   .include lib/strip_temp.ctl
   op
   .include lib/guard.ctl
-  .include lib/dc_state.ctl
   let rs = (v(tf) - v(tb)) / i(vret)
   let rref = v(xdut.ir) / abs(@r.xdut.xrref.xr1.rbody[i])
+  .include lib/dc_state.ctl
   let vs = v(out_s)
   let vr = v(out_r)
   set oprec = "$&vs $&vr $&rs $&rref $&g_iqs $&g_iqr"

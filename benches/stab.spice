@@ -3,6 +3,7 @@ nanrtd stability: every loop of both buffers and the reference, codes 0 to 15, A
 .include lib/pins.spice
 .include lib/supply.spice
 .include lib/probed.spice
+.include lib/nodeset_probed.spice
 
 vpsels psels 0 dc 0
 vpselr pselr 0 dc 0
@@ -97,6 +98,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set brk = ref
     set na = pvgl
     set nb = b_ref
+    .include lib/tian.ctl
+
+    * VBP loop: replica unit and cascode, follower back to the replica's gate
+    set kind = vbp
+    set brk = vbp
+    set na = pvsr
+    set nb = b_vbp
     .include lib/tian.ctl
   end
 end

@@ -3,7 +3,8 @@
 .subckt nanrtd AVDD AGND RANGE3 RANGE2 RANGE1 RANGE0 STRIP_F STRIP_S OUT_S OUT_R
 
 * BIAS
-xref  AVDD AGND VGL VGL VBP VBC IBS IBR nanrtd_ref
+* EAO and VS close on VGL and on the replica's gate: the two loops of the reference
+xref  AVDD AGND VGL VGL VBP VBC IBS IBR VS VS nanrtd_ref
 xmir  AVDD AGND VBP VBC RANGE3 RANGE2 RANGE1 RANGE0 STRIP_F IR nanrtd_mirror
 
 * LOCAL REFERENCE RESISTOR, same geometry as the strip

@@ -56,11 +56,18 @@ def test_ratio_one_point_takes_27_c():
 
 
 def test_ratio_ripple_adds_in_worst_phase():
-    # each output moves by its share times 1 V; 25 mV of ripple moves the ratio by the difference
+    # each output moves by its share times 1 V; sampled in turn, each can sit at its own worst phase
     values, _ = figures.ratio(ratio_log(ripple=(0.02, -0.02)), ".")
     assert values["ripple_pct"] == pytest.approx(100 * 25e-3 * 0.04, rel=1e-6)
+    values, _ = figures.ratio(ratio_log(ripple=(0.03, 0.01)), ".")
+    assert values["ripple_pct"] == pytest.approx(100 * 25e-3 * 0.04, rel=1e-6)
+
+
+def test_ratio_equal_ripple_does_not_cancel():
+    # equal responses cancel only if both outputs were sampled at one instant
     values, _ = figures.ratio(ratio_log(ripple=(0.02, 0.02)), ".")
-    assert values["ripple_pct"] == pytest.approx(0.0, abs=1e-12)
+    assert values["ripple_pct"] == pytest.approx(100 * 25e-3 * 0.04, rel=1e-6)
+    assert values["err_pct"] >= values["ripple_pct"]
 
 
 def test_ratio_swapped_outputs_show():

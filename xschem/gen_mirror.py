@@ -7,7 +7,7 @@ BITS = (3, 2, 1, 0)
 BASE_UNITS = 16
 OUTPUTS = (("S", "IS"), ("R", "IR"))
 UNIT_DUMMIES = 38  # 2 fillers of the 8x8 core, 36 in the ring around it
-CASCODE_DUMMIES = 16  # 92 cascodes and 4 fillers in 8 rows of 12, one dummy at each row end
+CASCODE_DUMMIES = 20  # 92 cascodes and 4 filler dummies in 8 rows of 12, and one dummy at each row end
 
 JUNCTIONS = """ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -12,6 +12,9 @@ C {iopin.sym} -600 240 0 1 {name=p5 lab=VBP}
 C {iopin.sym} -600 300 0 1 {name=p6 lab=VBC}
 C {iopin.sym} -600 360 0 1 {name=p7 lab=IBS}
 C {iopin.sym} -600 420 0 1 {name=p8 lab=IBR}
+C {iopin.sym} -600 480 0 1 {name=p9 lab=VS}
+C {iopin.sym} -600 540 0 1 {name=p10 lab=VSR}
+T {VS, the follower's output, and VSR, the replica's gate, are joined at the level above: the VBP loop breaks there for its margin} -600 600 0 0 0.2 0.2 {}
 T {CORE} 0 -190 0 0 0.4 0.4 {}
 T {I_PTAT = VT ln8 / R1, 5.5 uA at 27 C} 0 -150 0 0 0.25 0.25 {}
 T {sources cascoded on VBC at the mirror cascode's current density, so the source keeps VSD = the VBC drop (0.51 V at ss_cold, VDSAT 0.28 V) and its gds no longer sets the supply rejection} 0 -120 0 0 0.25 0.25 {}
@@ -447,7 +450,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 2310 0 1 {name=l103 sig_type=std_logic lab=xr}
-C {lab_pin.sym} -20 2280 0 0 {name=l104 sig_type=std_logic lab=vs}
+C {lab_pin.sym} -20 2280 0 0 {name=l104 sig_type=std_logic lab=VSR}
 C {lab_pin.sym} 20 2250 0 1 {name=l105 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 2280 0 1 {name=l106 sig_type=std_logic lab=AVDD}
 T {replica of mirror unit} -30 2340 0 0 0.2 0.2 {}
@@ -526,8 +529,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 980 2250 0 1 {name=l119 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 940 2280 0 0 {name=l120 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 980 2310 0 1 {name=l121 sig_type=std_logic lab=vs}
-C {lab_pin.sym} 980 2280 0 1 {name=l122 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 980 2310 0 1 {name=l121 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 980 2280 0 1 {name=l122 sig_type=std_logic lab=VS}
 T {LVT follower, body on VS in a deep n-well:
 with its body on AGND its VT moves with AVDD} 930 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2280 0 0 {name=MF2
@@ -544,7 +547,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2250 0 1 {name=l123 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 1220 2250 0 1 {name=l123 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1180 2280 0 0 {name=l124 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1220 2310 0 1 {name=l125 sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 1220 2280 0 1 {name=l126 sig_type=std_logic lab=AGND}
@@ -568,7 +571,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 2250 0 1 {name=l129 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 1700 2250 0 1 {name=l129 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1660 2280 0 0 {name=l130 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1700 2310 0 1 {name=l131 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1700 2280 0 1 {name=l132 sig_type=std_logic lab=VBP}

@@ -32,5 +32,11 @@ T {IBS} 75 14 0 1 0.15 0.15 {}
 B 5 97.5 57.5 102.5 62.5 {name=IBR dir=inout}
 L 4 80 60 100 60 {}
 T {IBR} 75 54 0 1 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VS dir=inout}
+L 4 -100 60 -80 60 {}
+T {VS} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VSR dir=inout}
+L 4 -100 80 -80 80 {}
+T {VSR} -75 74 0 0 0.15 0.15 {}
 T {@symname} -70 -90 0 0 0.2 0.2 {}
 T {@name} -70 70 0 0 0.2 0.2 {}

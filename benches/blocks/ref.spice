@@ -6,7 +6,7 @@ vsup sup 0 dc {vdd} ac 0 pwl(0 0 1n 0 1.001u {vdd})
 vav sup AVDD 0
 
 * REFERENCE, amplifier loop broken at EAO/VGL for AC only
-xref AVDD 0 EAO VGL VBP VBC IBS IBR nanrtd_ref
+xref AVDD 0 EAO VGL VBP VBC IBS IBR VS VS nanrtd_ref
 vz VGL EAO dc 0 ac 0
 iz 0 EAO dc 0 ac 0
 
@@ -86,7 +86,7 @@ end
 if su_v > 0.2
   let op_ok = 0
 end
-if abs(v(vbp) - v(xref.vs)) > 1m
+if abs(v(vbp) - v(vs)) > 1m
   let op_ok = 0
 end
 if op_ok < 0.5

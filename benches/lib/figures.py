@@ -97,7 +97,9 @@ def ratio(text, folder):
     """Ratio error before trim and after a one-point correction at 27 C, with the ripple term; I_Q of both buffers.
 
     Each record: Tstrip, V(OUT_S), V(OUT_R), RS, RREF (each its own V/I), I_Q of both buffers, and the
-    complex response of each output to 1 V on AVDD at 100 kHz. 25 mV of ripple adds in its worst phase."""
+    complex response of each output to 1 V on AVDD at 100 kHz. The shared ADC samples the two outputs in
+    turn, so 25 mV of ripple can catch each at its own worst phase: the term is the sum of the two
+    outputs' relative responses, not their difference."""
     rows = {}
     for fields in records(text, "ratio"):
         tstrip, vs, vr, rs, rref, iqs, iqr, hs_re, hs_im, hr_re, hr_im = numbers(fields, 11, "rec ratio")
@@ -105,7 +107,7 @@ def ratio(text, folder):
     if sorted(rows) != [0, 27, 55, 85, 110]:
         raise BenchError(f"ratio records at {sorted(rows)}, not at strips of 0, 27, 55, 85 and 110 C")
     measured = {t: (vs / vr) / (rs / rref) for t, (vs, vr, rs, rref, *_) in rows.items()}
-    ripple = {t: 25e-3 * abs(hs / vs - hr / vr) for t, (vs, vr, _, _, _, _, hs, hr) in rows.items()}
+    ripple = {t: 25e-3 * (abs(hs) / vs + abs(hr) / vr) for t, (vs, vr, _, _, _, _, hs, hr) in rows.items()}
     figures = {
         "err_pct": max(100 * (abs(measured[t] - 1) + ripple[t]) for t in rows),
         "err_1pt_pct": max(100 * (abs(measured[t] / measured[27] - 1) + ripple[t]) for t in rows),

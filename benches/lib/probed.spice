@@ -4,14 +4,20 @@
 *   cg and rg from A to AGND.
 * closed: rs = 1m, rg = 1e15; open for AC (held at its operating point): rs = 1e15, rg = 1m.
 
-* REFERENCE, broken between EAO and VGL
-xpref avdd 0 peao pvgl pvbp pvbc pibs pibr nanrtd_ref
+* REFERENCE, broken between EAO and VGL, and between the follower's output VS and the replica's gate
+xpref avdd 0 peao pvgl pvbp pvbc pibs pibr pvs pvsr nanrtd_ref
 vz_ref pvgl b_ref dc 0 ac 0
 iz_ref 0 b_ref dc 0 ac 0
 l_ref b_ref peao 1g
 rs_ref b_ref peao 1m
 cg_ref pvgl g_ref 1
 rg_ref g_ref 0 1e15
+vz_vbp pvsr b_vbp dc 0 ac 0
+iz_vbp 0 b_vbp dc 0 ac 0
+l_vbp b_vbp pvs 1g
+rs_vbp b_vbp pvs 1m
+cg_vbp pvsr g_vbp 1
+rg_vbp g_vbp 0 1e15
 
 xpmir avdd 0 pvbp pvbc r3 r2 r1 r0 pstrip_f pir nanrtd_mirror
 xprref pir prr 0 nanrtd_rsense

@@ -1,5 +1,6 @@
 * BREAKS SHORTED for a transient of the probed copy: 1 GH and 1 F would make every step stiff
 alter l_ref = 1n
+alter l_vbp = 1n
 alter l_inn_s = 1n
 alter l_inn_r = 1n
 alter l_fbu_s = 1n
@@ -11,6 +12,7 @@ alter l_j_r = 1n
 alter l_cc_s = 1n
 alter l_cc_r = 1n
 alter cg_ref = 1f
+alter cg_vbp = 1f
 alter cg_inn_s = 1f
 alter cg_inn_r = 1f
 alter cg_fbu_s = 1f

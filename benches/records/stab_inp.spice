@@ -1,7 +1,9 @@
 nanrtd main-loop margin of the strip buffer with INP fed through the strip and lines, and from 0 Ohm
 .include ../lib/harness.spice
 .include ../lib/supply.spice
+.include ../lib/nodeset_top.spice
 .include ../lib/probed.spice
+.include ../lib/nodeset_probed.spice
 
 vsels sels 0 dc 0
 vselr selr 0 dc 0
