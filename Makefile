@@ -2,7 +2,7 @@ CELLS    := nanrtd_rsense nanrtd_ref nanrtd_mirror nanrtd_buf
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlist channel unit signoff test records nodesets clean
@@ -32,11 +32,11 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/nanrtd_mirror.gds doc/plots/mirror_layout.png
 
 # the main function: the whole channel at typical, from power-up
-channel: netlist
+channel: netlist layout
 	signoff sim signoff/nanrtd.toml channel --corner tt
 
 # design-review records, outside CI: each result is entered in doc/design_review.rst
-records: netlist
+records: netlist layout
 	signoff sim signoff/nanrtd.toml stab_inp --corner tt,ss_cold --out build/records/stab_inp
 # R2: stab and kick at the lowest and highest quiescent current found by the ratio bench over
 # 60 samples (seed families 1 to 30, two samples each, at tt): sample 240002 (53.4 uA) and 250001
@@ -46,18 +46,18 @@ records: netlist
 
 # operating-point starting points, taken at ss_cold (every corner converges from there);
 # run again after a change of a cell's nets
-nodesets: netlist
+nodesets: netlist layout
 	signoff sim signoff/nanrtd.toml nodesets --corner ss_cold --out build/nodesets
 	python3 benches/lib/nodesets.py build/nodesets/spec/nodesets/ss_cold/nodes.txt benches/lib
 
-# block benches at the specification's crossings, outside CI (doc/crossings.md); tt and ff_hot
-# run beside them for comparison
+# block benches at the specification's crossings, outside CI (doc/crossings.md), and the channel's
+# device-margin bench, which judges the same devices in place; tt and ff_hot run beside them
 .PHONY: crossings
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings; status=0; \
 	corners=tt,ff_hot,ss_cold,ff_hot_1v62,ss_rclow_cold_1v62,ss_rclow_cold_1v98,ss_rclow_hot_1v62,ss_rclow_hot_1v98; \
 	corners=$$corners,ff_rchigh_cold_1v62,ff_rchigh_cold_1v98,ff_rchigh_hot_1v62,ff_rchigh_hot_1v98; \
-	for bench in blk_ref blk_mirror blk_buf; do \
+	for bench in blk_ref blk_mirror blk_buf margins; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corners -j 3 --out build/crossings/$$bench \
 	    > build/crossings/$$bench.log 2>&1 || status=1; \
 	  cat build/crossings/$$bench.log; \
@@ -66,12 +66,14 @@ crossings: netlist
 unit:
 	python3 -m pytest -q tests
 
-# every configuration, whole; only SIGNOFF PASS is signed off
-signoff: netlist
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config -j $(JOBS) || status=1; \
+# every configuration, whole, side by side (the mirror's is short); only SIGNOFF PASS is signed off
+signoff: netlist layout
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(RUN_CONFIGS); do \
+	  signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(RUN_CONFIGS); do echo; echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: netlist unit signoff

@@ -5,6 +5,10 @@ nanrtd stability: every loop of both buffers and the reference, codes 0 to 15, A
 .include lib/probed.spice
 .include lib/nodeset_probed.spice
 
+* KLU, not Sparse: with the breaks' 1 GH and 1 F in the matrix, Sparse returned the injected
+* current's share quantized to 1 part in 4,000 above 100 MHz, and now and then a wild point there
+.option klu
+
 vpsels psels 0 dc 0
 vpselr pselr 0 dc 0
 vprst prst 0 dc 0

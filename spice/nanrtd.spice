@@ -16,9 +16,8 @@ xbufs STRIP_S OUT_S OUT_S OUT_S XS XS OUT_S IBS AVDD AGND nanrtd_buf
 xbufr IR      OUT_R OUT_R OUT_R XR XR OUT_R IBR AVDD AGND nanrtd_buf
 
 * ESTIMATED WIRE LOADS
-* met2 at about 0.1 fF/um; dropped for a block once it is drawn
-cw_vbp  VBP  AVDD 60f
-cw_vbc  VBC  AVDD 60f
+* met2 at about 0.1 fF/um; dropped for a block once it is drawn (the mirror's gate lines VBP and
+* VBC are in its extraction)
 cw_ibs  IBS  AGND 40f
 cw_ibr  IBR  AGND 40f
 cw_ir   IR   AGND 30f

@@ -1,17 +1,5 @@
 * Nodesets of the stability bench's probed copy, written by benches/lib/nodesets.py (make nodesets) from the operating
 * point at ss_cold, code 8: a starting point only, each bench guards the state it reaches.
-.nodeset v(b_cc_r)=0.56679
-.nodeset v(b_cc_s)=0.566788
-.nodeset v(b_fbd_r)=0.315431
-.nodeset v(b_fbd_s)=0.315573
-.nodeset v(b_fbu_r)=0.315431
-.nodeset v(b_fbu_s)=0.315573
-.nodeset v(b_inn_r)=0.315431
-.nodeset v(b_inn_s)=0.315573
-.nodeset v(b_j_r)=0.315431
-.nodeset v(b_j_s)=0.315573
-.nodeset v(b_ref)=0.661521
-.nodeset v(b_vbp)=0.189319
 .nodeset v(pccx_r)=0.56679
 .nodeset v(pccx_s)=0.566788
 .nodeset v(peao)=0.661521

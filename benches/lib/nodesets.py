@@ -5,7 +5,9 @@ iterations; from these nodesets it takes about 30 at every corner. They are take
 corner: from the typical point the slow, cold one still needs the stepping. They are only a starting point: ngspice releases
 every node after the first iterations, and each bench still guards the state it reaches. Left out:
 the mirror's inner nets, whose names follow its extracted layout, and every node that a source or a
-range pin drives, which a bench moves."""
+range pin drives, which a bench moves; and the probed copy's loop breaks (b_*, g_*): with a nodeset
+on a break's injection node, ngspice's HSPICE mode gave AC sweeps of the main loop that were noise
+above 1 MHz."""
 
 import re
 import sys
@@ -16,8 +18,8 @@ DRIVEN = {"avdd", "dvdd", "sels", "selr", "rst", "psels", "pselr", "prst", "smp"
           "r3", "r2", "r1", "r0", "pr3", "pr2", "pr1", "pr0"}
 TOP = ("xdut.", "xrs.")
 TOP_NETS = {"strip_f", "strip_s", "tf", "tb", "tr", "out_s", "out_r"}
-PROBED = ("xpref.", "xpbufs.", "xpbufr.", "xprs.", "xprref.", "p", "b_")
-SKIPPED = ("xdut.xmir.", "xpmir.", "xadc.", "xpadc.", "g_")
+PROBED = ("xpref.", "xpbufs.", "xpbufr.", "xprs.", "xprref.", "p")
+SKIPPED = ("xdut.xmir.", "xpmir.", "xadc.", "xpadc.", "g_", "b_")
 
 
 class NodesetError(Exception):

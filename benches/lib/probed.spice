@@ -98,8 +98,6 @@ cg_cc_r pccx_r g_cc_r 1
 rg_cc_r g_cc_r 0 1e15
 
 * WIRE LOADS, as in the top
-cpw_vbp  pvbp  avdd 60f
-cpw_vbc  pvbc  avdd 60f
 cpw_ibs  pibs  0 40f
 cpw_ibr  pibr  0 40f
 cpw_ir   pir   0 30f

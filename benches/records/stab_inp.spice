@@ -5,6 +5,10 @@ nanrtd main-loop margin of the strip buffer with INP fed through the strip and l
 .include ../lib/probed.spice
 .include ../lib/nodeset_probed.spice
 
+* KLU, not Sparse: with the breaks' 1 GH and 1 F in the matrix, Sparse returned the injected
+* current's share quantized to 1 part in 4,000 above 100 MHz, and now and then a wild point there
+.option klu
+
 vsels sels 0 dc 0
 vselr selr 0 dc 0
 vrst rst 0 dc 0

@@ -93,3 +93,36 @@ ngspice goes on past a vector it cannot find: the guard's comparison is then nev
 record line comes out with empty fields, so a misnamed probe would have let every operating point
 pass. figures.py now requires a whole 'rec guard' record (and 'rec dc_state' where the bench has
 the DC-state check) and fails the run without one (tests/test_figures.py).
+
+## Stability bench: 17 to 24 CPU-minutes a corner
+Each of the bench's 660 AC sweeps computes the operating point again, and from zero the whole
+channel needs gmin and source stepping: about 1,000 Newton iterations, 1.6 s at ss_cold. The AC
+sweep itself costs a few percent of that. Every operating-point bench now includes nodesets taken
+from the ss_cold operating point at code 8 (`make nodesets`), from which an operating point takes
+about 30 iterations at every corner, and stab at ss_cold went from 16.5 to 3.5 minutes with the
+same margins. Nodesets taken at tt did not help at ss_cold (965 iterations), and nodesets on the
+range pins' nets held the code-8 levels against the pins at other codes, so that every other code
+stepped again; the range pins, the sources' nets and the mirror's inner nets (whose names follow
+its extraction) get none.
+
+## INL and ratio read the reference resistor's current after the DC-state transient
+ngspice's device values (`@r.xdut.xrref.xr1.rbody[i]`) hold the last point of the latest analysis,
+and both benches read RREF's current after the DC-state check's 5 us transient, not at the
+operating point. With 100 ns steps the two differ by a few ppm, which hid it; with coarser steps
+they differed by 60 ppm. Both benches now read every device value before the check.
+
+## Nodesets on the loop breaks turned the main loop's AC sweep into noise
+With the first nodeset file, stab at tt printed a main-loop margin of -726 degrees: the strip
+buffer's loop gain jumped by tens of dB from point to point above 1 MHz, while the reference
+buffer's loop, and every loop at ss_cold and ff_hot, read as before. It came only in ngspice's
+HSPICE compatibility mode, in which signoff runs the decks, and only with a nodeset on the break's
+injection node (b_inn_s), which the break's 1 GH inductor already ties to OUT. The breaks' own
+nodes (b_*, g_*) now get no nodeset, and the sweep reads 69.5 degrees as without nodesets.
+
+## Loop gain: wild points at the top of the sweep
+After the nodesets, stab at tt read a pull-up margin of -360 degrees: one loop file's last point, at
+1 GHz, had a current-injection share of -22,540 against 0.048 at the point before. Sparse, ngspice's
+default solver, returned that share quantized to 1 part in 4,000 above 100 MHz at every break, with
+the breaks' 1 GH and 1 F in the matrix, and the pivot order that the nodesets' shorter Newton path
+left made one point wild. The same deck run with KLU gives smooth values and no wild point, so the
+stability benches now use KLU (kit-notes warn against KLU for `.noise`, which they do not run).
