@@ -43,6 +43,11 @@ proc tap {kind x1 y1 x2 y2 {metal 1} {trim 0}} {
     }
 }
 
+proc unpaint {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    erase $layer
+}
+
 proc label_at {name layer x y} {
     box values [g $x]um [g $y]um [g $x]um [g $y]um
     label $name c $layer
@@ -85,8 +90,9 @@ proc place {cell name x y orient} {
 }
 
 # generated geometry, about the point placed:
-# unit turned 90: diffusion x -2.18..1.82, y +-7.79; source bar on top, drain bar below
-#   (m1 y +-7.53..7.76); gate strip on the right (m1 x 2.025..2.255, y +-7.48)
+# unit turned 90: diffusion x -2.18..1.82, y +-7.79; gate poly y +-7.5; source bar on top,
+#   drain bar below (li y +-7.56..7.73, m1 y +-7.53..7.76); gate strip on the right
+#   (li x 2.055..2.225, m1 x 2.025..2.255, y +-7.48)
 # cascode upright: diffusion x +-0.79, y -1.82..2.18; s/d m1 x +-0.53..0.76;
 #   gate strip m1 y -2.255..-2.025
 # inverter devices turned 90: bars y +-0.28..0.51; gate strip m1 x 1.025..1.255 (pfet W 2),
@@ -102,8 +108,14 @@ proc xc {q} {expr {($q + 0.5) * $::PC}}
 set ROW 28.0
 proc yu {r} {expr {-$r * $::ROW}}
 set TOP_ROW 17.0
-set XL -2.0
+# m2 lines start right of the VBP jog
+set XL 0.75
 set XR 44.0
+# AVDD plate over each row of units, 0.28 off other m2 (wide metal);
+# VBP jog from its trunk to the m1 strap
+set PL 0.75
+set PR 46.0
+set VJ 0.3
 
 # CORE MAP, row 0 on top
 # pairs (r,c) and (7-r,7-c) hold one group: each group's centroid is the centre
@@ -147,7 +159,8 @@ foreach {tag cells} $groups {
 }
 
 # TRUNKS
-# m3 over the array, each above the inverter column that drives it
+# m3 over the array, each above the inverter column that drives it; VBP over the left
+# dummies, with an AVDD m3 shield between it and r3
 set TRUNK {VBP -1 r3 3 go3 7 IS 11 r2 15 go2 19 VBC 21 IR 23 r1 27 go1 31 AGND 35 r0 39 go0 43}
 
 # ROW PIECES
@@ -208,15 +221,40 @@ for {set r 0} {$r < 8} {incr r} {
     }
     if {$k > 5} {error "row $r needs [expr {$k - 1}] gate lines"}
 
-    # VBP across the units
-    rect m2 $::XL [expr {$y - 0.22}] $::XR [expr {$y + 0.22}]
+    # VBP: m1 strap across the gates, under an AVDD m2 plate on the rail.
+    # VBP follows AVDD through a weak feed, so the plate, the trunk's shield and the drain
+    # shields keep its capacitance on AVDD; any to another net costs supply rejection.
+    rect m2 $::PL [expr {$y - 7.65}] $::PR [expr {$y + 8.75}]
+    for {set c 0} {$c < 8} {incr c} {
+        via1 [xu $c] [expr {$y + 8.5}]
+    }
+    via2 [dict get $TRUNK VBP] $y
+    rect m2 [dict get $TRUNK VBP] [expr {$y - 0.185}] $::VJ [expr {$y + 0.185}]
+    via1 $::VJ $y
+    via2 1.2 [expr {$y + 4.0}]
+    via2 1.2 [expr {$y - 4.0}]
+    set xe [expr {[xu 7] + 2.435}]
+    set fc [lsearch [lindex $MAP $r] F]
+    if {$fc < 0} {
+        rect m1 [expr {$::VJ - 0.16}] [expr {$y - 0.22}] $xe [expr {$y + 0.22}]
+    } else {
+        # over a filler's gate strip in m2, through a hole in the plate
+        set xf [xu $fc]
+        rect m1 [expr {$::VJ - 0.16}] [expr {$y - 0.22}] [expr {$xf + 2.065}] [expr {$y + 0.22}]
+        rect m1 [expr {$xf + 2.575}] [expr {$y - 0.22}] $xe [expr {$y + 0.22}]
+        unpaint m2 [expr {$xf + 1.465}] [expr {$y - 0.44}] [expr {$xf + 3.175}] [expr {$y + 0.44}]
+        via1 [expr {$xf + 1.905}] $y
+        via1 [expr {$xf + 2.735}] $y
+        rect m2 [expr {$xf + 1.905}] [expr {$y - 0.16}] [expr {$xf + 2.735}] [expr {$y + 0.16}]
+    }
+
     foreach {net yb} $bus {
         rect m2 $::XL [expr {$yb - 0.22}] $::XR [expr {$yb + 0.22}]
     }
     foreach {net yl} $line {
         rect m2 $::XL [expr {$yl - 0.22}] $::XR [expr {$yl + 0.22}]
     }
-    foreach {net yl} [dict merge [dict create VBP $y] $bus $line] {
+    foreach {net yl} [dict merge $bus $line] {
         via2 [dict get $TRUNK $net] $yl
     }
 
@@ -246,9 +284,12 @@ for {set r 0} {$r < 8} {incr r} {
         set outnet I$out
 
         place $::UNIT MU$out${group}_$i [expr {$x + 0.18}] $y 90
-        # source to rail, gate to VBP
+        # source to rail; drain shield in li and m1 over the gate's drain edge, to the plate
         rect m1 [expr {$x - 1.8}] [expr {$y + 7.53}] [expr {$x + 1.8}] [expr {$y + 8.5}]
-        via1 [expr {$x + 2.32}] $y
+        rect li [expr {$x - 2.02}] [expr {$y - 7.39}] [expr {$x + 2.02}] [expr {$y - 7.0}]
+        rect mcon [expr {$x - 1.8}] [expr {$y - 7.28}] [expr {$x + 1.8}] [expr {$y - 7.11}]
+        rect m1 [expr {$x - 2.0}] [expr {$y - 7.39}] [expr {$x + 2.0}] [expr {$y - 7.0}]
+        via1 $x [expr {$y - 7.195}]
 
         if {$group eq "B"} {
             cascode MC$out${group}_$i $q $yc 0 [dict get $bus $outnet] [dict get $line VBC]
@@ -366,8 +407,15 @@ tap p -4.0 [expr {$yg - 0.3}] -3.4 [expr {$ybot - 2.8}]
 tap p 45.6 [expr {$yg - 0.3}] 46.2 [expr {$ybot - 2.8}]
 tap p -4.0 [expr {$ybot - 3.4}] 46.2 [expr {$ybot - 2.8}] 0 0.6
 
+# VBP down the left column to the bottom ring row, out on the left edge; its shield
+set x [dict get $TRUNK VBP]
+rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] $ytrunk
+rect m3 -6.2 [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
+label_at VBP m3 -5.9 $yb
+rect m3 -0.3 [expr {$yb - 1.0}] 2.3 [expr {[yu 0] + 4.5}]
+
 # trunks to the bottom edge; AGND onto the p tap ring
-foreach net {VBP IS IR VBC} {
+foreach net {IS IR VBC} {
     set x [dict get $TRUNK $net]
     rect m3 [expr {$x - 0.4}] [expr {$yg - 0.3}] [expr {$x + 0.4}] $ytrunk
     label_at $net m3 $x [expr {$yg - 0.15}]

@@ -43,12 +43,13 @@ x1 = round((DETAIL.left - whole.left) * scale)
 x2 = min(left_w - 1, round((DETAIL.right - whole.left) * scale))
 y1 = round((whole.top - DETAIL.top) * scale)
 y2 = round((whole.top - DETAIL.bottom) * scale)
+FRAME = 0xffd00000
 for x in range(max(0, x1), x2 + 1):
-    for y in (max(0, y1), y2):
-        out.set_pixel(x, y, 0xff000000)
+    for y in (y1, y1 + 1, y2 - 1, y2):
+        out.set_pixel(x, min(max(0, y), HEIGHT - 1), FRAME)
 for y in range(max(0, y1), y2 + 1):
-    for x in (max(0, x1), x2):
-        out.set_pixel(x, y, 0xff000000)
+    for x in (x1, x1 + 1, x2 - 1, x2):
+        out.set_pixel(min(max(0, x), left_w - 1), y, FRAME)
 
 # a text chunk names the generator
 data = out.to_png_data()

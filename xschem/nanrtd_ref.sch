@@ -212,8 +212,9 @@ spiceprefix=X
 C {lab_pin.sym} 20 1010 0 1 {name=l53 sig_type=std_logic lab=dm}
 C {lab_pin.sym} -20 1040 0 0 {name=l54 sig_type=std_logic lab=r1t}
 C {lab_pin.sym} 20 1070 0 1 {name=l55 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 1040 0 1 {name=l56 sig_type=std_logic lab=AGND}
-T {input pair, 64 um2 each} -30 1100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1040 0 1 {name=l56 sig_type=std_logic lab=tail}
+T {input pair, 64 um2 each, body on tail in a deep n-well:
+no body effect, so TAIL sits 24 mV higher for MA5} -30 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 1040 0 0 {name=MA2
 L=4
 W=16
@@ -231,7 +232,7 @@ spiceprefix=X
 C {lab_pin.sym} 260 1010 0 1 {name=l57 sig_type=std_logic lab=EAO}
 C {lab_pin.sym} 220 1040 0 0 {name=l58 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 260 1070 0 1 {name=l59 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 260 1040 0 1 {name=l60 sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 260 1040 0 1 {name=l60 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1040 0 0 {name=MA3
 L=16
 W=5
@@ -271,8 +272,8 @@ C {lab_pin.sym} 740 1010 0 1 {name=l67 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 740 1040 0 1 {name=l68 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1040 0 0 {name=MA5
 L=4
-W=16
-nf=2
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -316,7 +317,7 @@ C {lab_pin.sym} 1440 1010 0 1 {name=l77 sig_type=std_logic lab=VGL}
 C {lab_pin.sym} 1440 1070 0 1 {name=l78 sig_type=std_logic lab=AVDD}
 T {VGL decoupling to AVDD} 1410 1100 0 0 0.2 0.2 {}
 T {NMOS REFERENCE AND CASCODE BIAS} 0 1500 0 0 0.4 0.4 {}
-T {NMOS unit nfet_01v8 W8 L4 at 1.48 uA: every sink is a whole number of units on ND} 0 1540 0 0 0.25 0.25 {}
+T {NMOS unit nfet_01v8 W16 L4 (two W8 fingers) at 1.48 uA: every sink is a whole number of units on ND; VDSAT 0.095 V at 105 C, so MA5 and MF2 keep 50 mV at ss, res low, 105 C, 1.62 V} 0 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1660 0 0 {name=MC1
 L=8
 W=8
@@ -376,8 +377,8 @@ C {lab_pin.sym} 500 1660 0 1 {name=l90 sig_type=std_logic lab=AGND}
 T {cascoded diode, 3 units} 450 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1660 0 0 {name=MN2
 L=4
-W=24
-nf=3
+W=48
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -429,8 +430,7 @@ C {lab_pin.sym} 1220 1630 0 1 {name=l99 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1180 1660 0 0 {name=l100 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 1220 1690 0 1 {name=l101 sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 1220 1660 0 1 {name=l102 sig_type=std_logic lab=AGND}
-T {VNC holds the unit drains at 0.19 V (ss_cold),
-so that the VBC sink keeps its margin at VBC = 0.32 V} 1170 1720 0 0 0.2 0.2 {}
+T {VNC holds the unit drains at 0.19 V (ss_cold)} 1170 1720 0 0 0.2 0.2 {}
 T {VBP} 0 2060 0 0 0.4 0.4 {}
 T {replica unit and cascode at the mirror's drain voltage; the follower MF1 closes the loop on VS} 0 2100 0 0 0.25 0.25 {}
 T {VS has no mirror load, so the loop crosses near 2 MHz and still has 20 dB at 100 kHz against MF2's gds, which VS = 0.19 V at ss_cold makes large} 0 2130 0 0 0.25 0.25 {}
@@ -496,8 +496,8 @@ capacitance to AGND is an error current:
 small, and L2 for the DC output resistance} 450 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2280 0 0 {name=MU4
 L=4
-W=8
-nf=1
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -535,8 +535,8 @@ T {LVT follower, body on VS in a deep n-well:
 with its body on AGND its VT moves with AVDD} 930 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2280 0 0 {name=MF2
 L=4
-W=8
-nf=1
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -962,28 +962,10 @@ C {lab_pin.sym} 460 4160 0 0 {name=l252 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 500 4130 0 1 {name=l253 sig_type=std_logic lab=rvb}
 C {lab_pin.sym} 500 4160 0 1 {name=l254 sig_type=std_logic lab=AVDD}
 T {3 cascode units, diode} 450 4220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 4160 0 0 {name=MV2
-L=1
-W=12
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 740 4130 0 1 {name=l255 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 700 4160 0 0 {name=l256 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 740 4190 0 1 {name=l257 sig_type=std_logic lab=vbx}
-C {lab_pin.sym} 740 4160 0 1 {name=l258 sig_type=std_logic lab=AGND}
 C {sky130_fd_pr/nfet_01v8.sym} 960 4160 0 0 {name=MV3
 L=4
-W=24
-nf=3
+W=48
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -994,11 +976,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 980 4130 0 1 {name=l259 sig_type=std_logic lab=vbx}
+C {lab_pin.sym} 980 4130 0 1 {name=l259 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 940 4160 0 0 {name=l260 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 980 4190 0 1 {name=l261 sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 980 4160 0 1 {name=l262 sig_type=std_logic lab=AGND}
-T {3 unit sink} 930 4220 0 0 0.2 0.2 {}
+T {3 unit sink, no cascode: VBC falls to 0.24 V
+(ss, res low, 105 C, 1.62 V), room for one device} 930 4220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4160 0 0 {name=CV
 model=cap_mim_m3_1 W=20 L=20 MF=12 spiceprefix=X}
 C {lab_pin.sym} 1200 4130 0 1 {name=l263 sig_type=std_logic lab=VBC}
@@ -1027,8 +1010,8 @@ C {lab_pin.sym} 20 4780 0 1 {name=l268 sig_type=std_logic lab=AGND}
 T {4 units, cascoded} -30 4840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 4780 0 0 {name=MBS2
 L=4
-W=32
-nf=4
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1064,8 +1047,8 @@ C {lab_pin.sym} 500 4780 0 1 {name=l276 sig_type=std_logic lab=AGND}
 T {4 units, cascoded} 450 4840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 4780 0 0 {name=MBR2
 L=4
-W=32
-nf=4
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1229,8 +1212,8 @@ C {lab_pin.sym} 1700 5370 0 1 {name=l311 sig_type=std_logic lab=spg}
 C {lab_pin.sym} 1700 5400 0 1 {name=l312 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 5400 0 0 {name=MQ2
 L=4
-W=32
-nf=4
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

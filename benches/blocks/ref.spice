@@ -108,7 +108,7 @@ foreach d xms1 xms2 xmsc1 xmsc2 xma3 xma4 xmc1 xmcc1 xmc2 xmu2 xmv1
     let vov_marg_min_mv = marg
   end
 end
-foreach d xma1 xma2 xmn1 xmu3 xmf1 xmv2 xmbs1 xmbr1
+foreach d xma1 xma2 xmn1 xmu3 xmf1 xmbs1 xmbr1
   let marg = 1000*(abs(@m.xref.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xref.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo "marg_{$d}_mv = $&marg"
   if marg < vov_marg_min_mv

@@ -1,118 +1,118 @@
 * Nodesets of the stability bench's probed copy, written by benches/lib/nodesets.py (make nodesets) from the operating
 * point at ss_cold, code 8: a starting point only, each bench guards the state it reaches.
-.nodeset v(pccx_r)=0.56679
-.nodeset v(pccx_s)=0.566788
-.nodeset v(peao)=0.661521
-.nodeset v(pfbd_r)=0.315431
-.nodeset v(pfbd_s)=0.315573
-.nodeset v(pfbu_r)=0.315431
-.nodeset v(pfbu_s)=0.315573
-.nodeset v(pibr)=0.864428
-.nodeset v(pibs)=0.864428
-.nodeset v(pinn_r)=0.315431
-.nodeset v(pinn_s)=0.315573
-.nodeset v(pir)=0.315381
-.nodeset v(pj_r)=0.315431
-.nodeset v(pj_s)=0.315573
-.nodeset v(pout_r)=0.315431
-.nodeset v(pout_s)=0.315573
-.nodeset v(pstrip_f)=0.318384
-.nodeset v(pstrip_s)=0.315524
-.nodeset v(ptb)=0.000143036
-.nodeset v(ptf)=0.315524
-.nodeset v(ptr)=0.000143036
-.nodeset v(pvbc)=0.34973
-.nodeset v(pvbp)=0.189319
-.nodeset v(pvgl)=0.661521
-.nodeset v(pvs)=0.189319
-.nodeset v(pvsr)=0.189319
-.nodeset v(px_r)=0.56679
-.nodeset v(px_s)=0.566788
-.nodeset v(xpbufr.dd)=0.550947
-.nodeset v(xpbufr.gn)=0.552007
-.nodeset v(xpbufr.gp)=0.691413
-.nodeset v(xpbufr.nb)=0.641953
-.nodeset v(xpbufr.pd)=0.54306
-.nodeset v(xpbufr.t1)=0.980694
-.nodeset v(xpbufr.td)=1.03605
-.nodeset v(xpbufr.tu)=0.95697
-.nodeset v(xpbufr.u1)=0.538918
-.nodeset v(xpbufr.u2)=0.537147
-.nodeset v(xpbufr.xd)=0.5603
-.nodeset v(xpbufr.xrm.rb)=0.691413
-.nodeset v(xpbufr.xrz.rb)=0.56679
-.nodeset v(xpbufr.y)=0.312987
-.nodeset v(xpbufr.zc)=0.56679
-.nodeset v(xpbufr.zm)=0.691413
-.nodeset v(xpbufs.dd)=0.550947
-.nodeset v(xpbufs.gn)=0.552006
-.nodeset v(xpbufs.gp)=0.691408
-.nodeset v(xpbufs.nb)=0.641953
-.nodeset v(xpbufs.pd)=0.543061
-.nodeset v(xpbufs.t1)=0.980836
-.nodeset v(xpbufs.td)=1.03618
-.nodeset v(xpbufs.tu)=0.957109
-.nodeset v(xpbufs.u1)=0.538917
-.nodeset v(xpbufs.u2)=0.537147
-.nodeset v(xpbufs.xd)=0.560299
-.nodeset v(xpbufs.xrm.rb)=0.691408
-.nodeset v(xpbufs.xrz.rb)=0.566788
-.nodeset v(xpbufs.y)=0.31313
-.nodeset v(xpbufs.zc)=0.566788
-.nodeset v(xpbufs.zm)=0.691408
-.nodeset v(xpref.dm)=0.645873
-.nodeset v(xpref.dr)=0.70115
-.nodeset v(xpref.drx)=0.174743
-.nodeset v(xpref.e1)=0.770565
-.nodeset v(xpref.e2)=0.72092
-.nodeset v(xpref.ibrx)=0.186452
-.nodeset v(xpref.ibsx)=0.186452
-.nodeset v(xpref.m1)=1.11945
-.nodeset v(xpref.m2)=1.11946
-.nodeset v(xpref.mc)=1.12053
-.nodeset v(xpref.nd)=0.623216
-.nodeset v(xpref.ndx)=0.183695
-.nodeset v(xpref.r1)=0.754079
-.nodeset v(xpref.r1t)=0.770659
-.nodeset v(xpref.r2)=0.7375
-.nodeset v(xpref.rv1)=1.60676
-.nodeset v(xpref.rv10)=1.48755
-.nodeset v(xpref.rv11)=1.47431
-.nodeset v(xpref.rv12)=1.46106
-.nodeset v(xpref.rv13)=1.44782
-.nodeset v(xpref.rv14)=1.43457
-.nodeset v(xpref.rv15)=1.42133
-.nodeset v(xpref.rv16)=1.40809
-.nodeset v(xpref.rv17)=1.39484
-.nodeset v(xpref.rv18)=1.3816
-.nodeset v(xpref.rv19)=1.36835
-.nodeset v(xpref.rv2)=1.59351
-.nodeset v(xpref.rv20)=1.35511
-.nodeset v(xpref.rv21)=1.34186
-.nodeset v(xpref.rv22)=1.32862
-.nodeset v(xpref.rv23)=1.31537
-.nodeset v(xpref.rv24)=1.30213
-.nodeset v(xpref.rv25)=1.28888
-.nodeset v(xpref.rv26)=1.27564
-.nodeset v(xpref.rv27)=1.26239
-.nodeset v(xpref.rv28)=1.24915
-.nodeset v(xpref.rv29)=1.23591
-.nodeset v(xpref.rv3)=1.58027
-.nodeset v(xpref.rv30)=1.22266
-.nodeset v(xpref.rv31)=1.20942
-.nodeset v(xpref.rv32)=1.19617
-.nodeset v(xpref.rv33)=1.18293
-.nodeset v(xpref.rv34)=1.16968
-.nodeset v(xpref.rv35)=1.15644
-.nodeset v(xpref.rv36)=1.14319
-.nodeset v(xpref.rv37)=1.12995
-.nodeset v(xpref.rv4)=1.56702
-.nodeset v(xpref.rv5)=1.55378
-.nodeset v(xpref.rv6)=1.54053
-.nodeset v(xpref.rv7)=1.52729
-.nodeset v(xpref.rv8)=1.51404
-.nodeset v(xpref.rv9)=1.5008
-.nodeset v(xpref.rvb)=1.1167
+.nodeset v(pccx_r)=0.566767
+.nodeset v(pccx_s)=0.566765
+.nodeset v(peao)=0.661588
+.nodeset v(pfbd_r)=0.316669
+.nodeset v(pfbd_s)=0.316813
+.nodeset v(pfbu_r)=0.316669
+.nodeset v(pfbu_s)=0.316813
+.nodeset v(pibr)=0.86444
+.nodeset v(pibs)=0.86444
+.nodeset v(pinn_r)=0.316669
+.nodeset v(pinn_s)=0.316813
+.nodeset v(pir)=0.31662
+.nodeset v(pj_r)=0.316669
+.nodeset v(pj_s)=0.316813
+.nodeset v(pout_r)=0.316669
+.nodeset v(pout_s)=0.316813
+.nodeset v(pstrip_f)=0.319635
+.nodeset v(pstrip_s)=0.316763
+.nodeset v(ptb)=0.000143598
+.nodeset v(ptf)=0.316763
+.nodeset v(ptr)=0.000143598
+.nodeset v(pvbc)=0.335442
+.nodeset v(pvbp)=0.188727
+.nodeset v(pvgl)=0.661588
+.nodeset v(pvs)=0.188727
+.nodeset v(pvsr)=0.188727
+.nodeset v(px_r)=0.566767
+.nodeset v(px_s)=0.566765
+.nodeset v(xpbufr.dd)=0.550939
+.nodeset v(xpbufr.gn)=0.551998
+.nodeset v(xpbufr.gp)=0.69137
+.nodeset v(xpbufr.nb)=0.641948
+.nodeset v(xpbufr.pd)=0.543071
+.nodeset v(xpbufr.t1)=0.981915
+.nodeset v(xpbufr.td)=1.03724
+.nodeset v(xpbufr.tu)=0.958174
+.nodeset v(xpbufr.u1)=0.538909
+.nodeset v(xpbufr.u2)=0.537139
+.nodeset v(xpbufr.xd)=0.560286
+.nodeset v(xpbufr.xrm.rb)=0.69137
+.nodeset v(xpbufr.xrz.rb)=0.566767
+.nodeset v(xpbufr.y)=0.314227
+.nodeset v(xpbufr.zc)=0.566767
+.nodeset v(xpbufr.zm)=0.69137
+.nodeset v(xpbufs.dd)=0.550938
+.nodeset v(xpbufs.gn)=0.551997
+.nodeset v(xpbufs.gp)=0.691364
+.nodeset v(xpbufs.nb)=0.641948
+.nodeset v(xpbufs.pd)=0.543072
+.nodeset v(xpbufs.t1)=0.982058
+.nodeset v(xpbufs.td)=1.03737
+.nodeset v(xpbufs.tu)=0.958314
+.nodeset v(xpbufs.u1)=0.538908
+.nodeset v(xpbufs.u2)=0.537138
+.nodeset v(xpbufs.xd)=0.560286
+.nodeset v(xpbufs.xrm.rb)=0.691364
+.nodeset v(xpbufs.xrz.rb)=0.566765
+.nodeset v(xpbufs.y)=0.314371
+.nodeset v(xpbufs.zc)=0.566765
+.nodeset v(xpbufs.zm)=0.691364
+.nodeset v(xpref.dm)=0.644663
+.nodeset v(xpref.dr)=0.700696
+.nodeset v(xpref.drx)=0.174569
+.nodeset v(xpref.e1)=0.77057
+.nodeset v(xpref.e2)=0.720925
+.nodeset v(xpref.ibrx)=0.186428
+.nodeset v(xpref.ibsx)=0.186428
+.nodeset v(xpref.m1)=1.10777
+.nodeset v(xpref.m2)=1.10778
+.nodeset v(xpref.mc)=1.1083
+.nodeset v(xpref.nd)=0.591617
+.nodeset v(xpref.ndx)=0.183279
+.nodeset v(xpref.r1)=0.75409
+.nodeset v(xpref.r1t)=0.770673
+.nodeset v(xpref.r2)=0.737507
+.nodeset v(xpref.rv1)=1.60647
+.nodeset v(xpref.rv10)=1.48471
+.nodeset v(xpref.rv11)=1.47118
+.nodeset v(xpref.rv12)=1.45765
+.nodeset v(xpref.rv13)=1.44412
+.nodeset v(xpref.rv14)=1.4306
+.nodeset v(xpref.rv15)=1.41707
+.nodeset v(xpref.rv16)=1.40354
+.nodeset v(xpref.rv17)=1.39001
+.nodeset v(xpref.rv18)=1.37648
+.nodeset v(xpref.rv19)=1.36295
+.nodeset v(xpref.rv2)=1.59294
+.nodeset v(xpref.rv20)=1.34942
+.nodeset v(xpref.rv21)=1.33589
+.nodeset v(xpref.rv22)=1.32236
+.nodeset v(xpref.rv23)=1.30884
+.nodeset v(xpref.rv24)=1.29531
+.nodeset v(xpref.rv25)=1.28178
+.nodeset v(xpref.rv26)=1.26825
+.nodeset v(xpref.rv27)=1.25472
+.nodeset v(xpref.rv28)=1.24119
+.nodeset v(xpref.rv29)=1.22766
+.nodeset v(xpref.rv3)=1.57941
+.nodeset v(xpref.rv30)=1.21413
+.nodeset v(xpref.rv31)=1.2006
+.nodeset v(xpref.rv32)=1.18708
+.nodeset v(xpref.rv33)=1.17355
+.nodeset v(xpref.rv34)=1.16002
+.nodeset v(xpref.rv35)=1.14649
+.nodeset v(xpref.rv36)=1.13296
+.nodeset v(xpref.rv37)=1.11943
+.nodeset v(xpref.rv4)=1.56588
+.nodeset v(xpref.rv5)=1.55236
+.nodeset v(xpref.rv6)=1.53883
+.nodeset v(xpref.rv7)=1.5253
+.nodeset v(xpref.rv8)=1.51177
+.nodeset v(xpref.rv9)=1.49824
+.nodeset v(xpref.rvb)=1.1059
 .nodeset v(xpref.spa)=1.56762
 .nodeset v(xpref.spb)=1.51135
 .nodeset v(xpref.spc)=1.45005
@@ -120,59 +120,58 @@
 .nodeset v(xpref.spe)=1.30383
 .nodeset v(xpref.spf)=1.20957
 .nodeset v(xpref.spg)=1.08219
-.nodeset v(xpref.su)=0.000700399
-.nodeset v(xpref.tail)=0.246047
-.nodeset v(xpref.vbx)=0.180014
-.nodeset v(xpref.vnc)=0.739826
-.nodeset v(xpref.xr)=1.12235
-.nodeset v(xpref.xr1a.rb)=0.755193
-.nodeset v(xpref.xr1b.rb)=0.738613
-.nodeset v(xpref.xr1c.rb)=0.722034
-.nodeset v(xpref.xrv1.rb)=1.60765
-.nodeset v(xpref.xrv10.rb)=1.48844
-.nodeset v(xpref.xrv11.rb)=1.4752
-.nodeset v(xpref.xrv12.rb)=1.46195
-.nodeset v(xpref.xrv13.rb)=1.44871
-.nodeset v(xpref.xrv14.rb)=1.43546
-.nodeset v(xpref.xrv15.rb)=1.42222
-.nodeset v(xpref.xrv16.rb)=1.40898
-.nodeset v(xpref.xrv17.rb)=1.39573
-.nodeset v(xpref.xrv18.rb)=1.38249
-.nodeset v(xpref.xrv19.rb)=1.36924
-.nodeset v(xpref.xrv2.rb)=1.5944
-.nodeset v(xpref.xrv20.rb)=1.356
-.nodeset v(xpref.xrv21.rb)=1.34275
-.nodeset v(xpref.xrv22.rb)=1.32951
-.nodeset v(xpref.xrv23.rb)=1.31626
-.nodeset v(xpref.xrv24.rb)=1.30302
-.nodeset v(xpref.xrv25.rb)=1.28977
-.nodeset v(xpref.xrv26.rb)=1.27653
-.nodeset v(xpref.xrv27.rb)=1.26328
-.nodeset v(xpref.xrv28.rb)=1.25004
-.nodeset v(xpref.xrv29.rb)=1.23679
-.nodeset v(xpref.xrv3.rb)=1.58116
-.nodeset v(xpref.xrv30.rb)=1.22355
-.nodeset v(xpref.xrv31.rb)=1.21031
-.nodeset v(xpref.xrv32.rb)=1.19706
-.nodeset v(xpref.xrv33.rb)=1.18382
-.nodeset v(xpref.xrv34.rb)=1.17057
-.nodeset v(xpref.xrv35.rb)=1.15733
-.nodeset v(xpref.xrv36.rb)=1.14408
-.nodeset v(xpref.xrv37.rb)=1.13084
-.nodeset v(xpref.xrv38.rb)=1.11759
-.nodeset v(xpref.xrv4.rb)=1.56791
-.nodeset v(xpref.xrv5.rb)=1.55467
-.nodeset v(xpref.xrv6.rb)=1.54142
-.nodeset v(xpref.xrv7.rb)=1.52818
-.nodeset v(xpref.xrv8.rb)=1.51493
-.nodeset v(xpref.xrv9.rb)=1.50169
-.nodeset v(xprref.n1)=0.210254
-.nodeset v(xprref.n2)=0.105127
-.nodeset v(xprref.xr1.rb)=0.217317
-.nodeset v(xprref.xr2.rb)=0.11219
-.nodeset v(xprref.xr3.rb)=0.00706306
-.nodeset v(xprs.n1)=0.210397
-.nodeset v(xprs.n2)=0.10527
-.nodeset v(xprs.xr1.rb)=0.21746
-.nodeset v(xprs.xr2.rb)=0.112333
-.nodeset v(xprs.xr3.rb)=0.00720609
+.nodeset v(xpref.su)=0.000582093
+.nodeset v(xpref.tail)=0.29363
+.nodeset v(xpref.vnc)=0.739792
+.nodeset v(xpref.xr)=1.11079
+.nodeset v(xpref.xr1a.rb)=0.755204
+.nodeset v(xpref.xr1b.rb)=0.738622
+.nodeset v(xpref.xr1c.rb)=0.722039
+.nodeset v(xpref.xrv1.rb)=1.60738
+.nodeset v(xpref.xrv10.rb)=1.48562
+.nodeset v(xpref.xrv11.rb)=1.47209
+.nodeset v(xpref.xrv12.rb)=1.45856
+.nodeset v(xpref.xrv13.rb)=1.44503
+.nodeset v(xpref.xrv14.rb)=1.4315
+.nodeset v(xpref.xrv15.rb)=1.41798
+.nodeset v(xpref.xrv16.rb)=1.40445
+.nodeset v(xpref.xrv17.rb)=1.39092
+.nodeset v(xpref.xrv18.rb)=1.37739
+.nodeset v(xpref.xrv19.rb)=1.36386
+.nodeset v(xpref.xrv2.rb)=1.59385
+.nodeset v(xpref.xrv20.rb)=1.35033
+.nodeset v(xpref.xrv21.rb)=1.3368
+.nodeset v(xpref.xrv22.rb)=1.32327
+.nodeset v(xpref.xrv23.rb)=1.30974
+.nodeset v(xpref.xrv24.rb)=1.29622
+.nodeset v(xpref.xrv25.rb)=1.28269
+.nodeset v(xpref.xrv26.rb)=1.26916
+.nodeset v(xpref.xrv27.rb)=1.25563
+.nodeset v(xpref.xrv28.rb)=1.2421
+.nodeset v(xpref.xrv29.rb)=1.22857
+.nodeset v(xpref.xrv3.rb)=1.58032
+.nodeset v(xpref.xrv30.rb)=1.21504
+.nodeset v(xpref.xrv31.rb)=1.20151
+.nodeset v(xpref.xrv32.rb)=1.18798
+.nodeset v(xpref.xrv33.rb)=1.17446
+.nodeset v(xpref.xrv34.rb)=1.16093
+.nodeset v(xpref.xrv35.rb)=1.1474
+.nodeset v(xpref.xrv36.rb)=1.13387
+.nodeset v(xpref.xrv37.rb)=1.12034
+.nodeset v(xpref.xrv38.rb)=1.10681
+.nodeset v(xpref.xrv4.rb)=1.56679
+.nodeset v(xpref.xrv5.rb)=1.55326
+.nodeset v(xpref.xrv6.rb)=1.53974
+.nodeset v(xpref.xrv7.rb)=1.52621
+.nodeset v(xpref.xrv8.rb)=1.51268
+.nodeset v(xpref.xrv9.rb)=1.49915
+.nodeset v(xprref.n1)=0.21108
+.nodeset v(xprref.n2)=0.10554
+.nodeset v(xprref.xr1.rb)=0.218171
+.nodeset v(xprref.xr2.rb)=0.112631
+.nodeset v(xprref.xr3.rb)=0.0070908
+.nodeset v(xprs.n1)=0.211223
+.nodeset v(xprs.n2)=0.105683
+.nodeset v(xprs.xr1.rb)=0.218314
+.nodeset v(xprs.xr2.rb)=0.112774
+.nodeset v(xprs.xr3.rb)=0.0072344

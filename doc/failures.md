@@ -126,3 +126,15 @@ default solver, returned that share quantized to 1 part in 4,000 above 100 MHz a
 the breaks' 1 GH and 1 F in the matrix, and the pivot order that the nodesets' shorter Newton path
 left made one point wild. The same deck run with KLU gives smooth values and no wild point, so the
 stability benches now use KLU (kit-notes warn against KLU for `.noise`, which they do not run).
+
+## Reference: NMOS sinks out of saturation when hot
+The crossings (doc/crossings.md) found three of the reference's NMOS devices under 50 mV of
+VDS - VDSAT at 105 C, one of them (the amplifier's tail MA5, 41 mV) at the locked ff_hot corner,
+which the device_margin row did not run: the row assumed every stack tightest at ss_cold, but the
+W8 L4 unit's VDSAT rises from 0.07 V at 0 C to 0.12 V at 105 C. At ss with low passives, 105 C and
+1.62 V, VBC falls to 0.25 V and the VBC sink's cascode MV2 read -73 mV. Every ND-gated device is
+now a W16 L4 unit (VDSAT 0.095 V at 105 C), the amplifier's input pair has its body on its tail,
+and the VBC sink has no cascode. The least margin over the twelve crossing corners is 54.6 mV, at
+a cost of 3 to 5 dB of supply rejection at 100 kHz. device_margin now runs at ss_cold and ff_hot,
+each at 0 and 105 C and 1.62 V, and signoff/nanrtd_crossings.toml holds the slow, low-passive,
+hot case.
