@@ -138,3 +138,33 @@ and the VBC sink has no cascode. The least margin over the twelve crossing corne
 a cost of 3 to 5 dB of supply rejection at 100 kHz. device_margin now runs at ss_cold and ff_hot,
 each at 0 and 105 C and 1.62 V, and signoff/nanrtd_crossings.toml holds the slow, low-passive,
 hot case.
+
+## Mirror layout: contact spacing where the tap strips cross
+The first DRC run failed licon.2 (4 markers in KLayout's deck, 10 in Magic's) where the n-tap rails
+met the ring's sides: the overlapping contact areas put cuts too close at the joins. The rails' and
+the p-tap ring's contacts now stop 0.6 um short of the sides that they cross.
+
+## Mirror layout: four more dummies than the schematic
+The first extraction had 236 devices against the schematic's 232: the cascode rows' four spare
+places are dummies. LVS matched, since netgen drops shorted dummies, but the schematic now counts
+20 cascode dummies, as drawn.
+
+## Mirror layout: labels moved onto contacts
+Magic moved the AVDD label from metal 1 onto the rail's contact, and the r-line labels onto a via's
+pad, where the port lost its layer. Both labels now sit clear of contacts.
+
+## Mirror layout: VBP's parasitic capacitance cost 12 dB of supply rejection
+With the extracted mirror, PSRR at 100 kHz fell from 54 to 42 dB at tt and to 40.2 dB at ss_cold.
+VBP is fed through 140 kOhm, so at 100 kHz it is set by a divider between the 30 pF of unit gates
+to AVDD and what it sees to other nets: 166 fF, mostly from the metal-3 trunks (range and gate
+lines, outputs) that ran over the unit gates and crossed the metal-2 VBP straps, and 22 fF from
+the fringe between each gate's edge and its drain bar. VBP's strap is now metal 1 under an AVDD
+metal-2 plate over each unit row, its trunk has an AVDD shield beside it, and an AVDD strip covers
+each unit's drain edge: 7.5 fF to nets other than AVDD, and PSRR at 100 kHz is back at the
+schematic's value.
+
+## Mirror layout: wide-metal spacing of the AVDD plate
+The first plate failed m2.3b and met2.3a (Magic) and m2.3ab (KLayout): a plate wider than 3 um
+needs 0.28 um to other metal 2, not 0.14, and the VBP jog and its islands were drawn at 0.14 to
+0.19 um. A via2 off the metal-3 shield also left a pad under minimum area (m3.6). The plate now
+starts clear of the jog, its holes are wider, and the shield runs up to cover the via.
