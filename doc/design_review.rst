@@ -117,3 +117,130 @@ taken up with the first transistor-level build. Every figure here is from the sc
        the class-AB loops with INN and Cc open.
      - Bench ``stab`` as built; the two-loop test shows the inner loop read with the outer loop
        closed at -120 dB instead of 19 dB (doc/failures.md).
+
+The channel as built was reviewed against its netlists, waveforms and CI logs. Findings V1 to V8
+were taken up with the drawn mirror. Unless a line says otherwise, a figure below is from
+``.ci/run`` on a clean clone of commit e0c0777 (25 December 2026), in which every bench holds the
+mirror's extracted layout and the other cells' schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 42
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and its result
+   * - V1
+     - The reference's VBP loop (replica unit MU1 and cascode MU2, node DR, follower MF1, node VS
+       back to MU1's gate) crosses near 2 MHz, and no bench measured its margin.
+     - serious
+     - nanrtd_ref brings out VS (the follower's output) and VSR (the replica's gate), joined in
+       the top; the probed copy breaks the loop there, held at its operating point, and stab
+       measures it at codes 0 and 15. Locked row ``pm_reference_vbp``.
+     - Bench ``stab``: 65.4 degrees at ff_hot, 71.5 at ss_cold; the loop crosses at 1.7 to
+       2.7 MHz.
+   * - V2
+     - The ratio bench added the ripple as the difference of the two outputs' responses, which
+       cancels when they are equal, while the shared ADC samples the outputs in turn.
+     - minor
+     - The ripple term is the sum of the two outputs' relative responses, each at its own worst
+       phase.
+     - ``tests/test_figures.py::test_ratio_equal_ripple_does_not_cancel`` (equal responses, a
+       term of 0.1 %). The term reads 0.022 to 0.058 % over the 90 samples, where the difference
+       had read 0.0001 % or less.
+   * - V3
+     - stab measures a flat copy of the top, which a change of the top can leave behind.
+     - minor
+     - ``tests/test_probed.py`` flattens the top into its harness, closes the copy's breaks and
+       requires every element to have its twin, with the same cell or value and one-to-one nodes.
+     - The test passes on the project's files and fails, as it must, on each planted difference:
+       a swapped mirror pin, a changed or missing wire load, a changed port order, an extra
+       instance, an open break and a garbled top. The mirror's gate-line wire loads were dropped
+       from both, since its extraction holds them.
+   * - V4
+     - The buffer's and reference's sheets were typed out by Python, a grid of devices from which
+       the topology cannot be read.
+     - minor
+     - The generators and their tests are gone; the sheets are the edited sources, with each
+       size's reason beside its device. Their redraw with wires is still to come with the
+       datasheet (``signoff/pending``).
+     - The netlists that xschem made from the sheets were compared line for line with those made
+       before the generators went, and were equal. The netgen comparison of the redrawn sheets
+       waits for the redraw.
+   * - V5
+     - CI took 26 to 30 min on 8 cores and about 144 CPU-minutes, and the layout and the mirror's
+       configuration add more.
+     - minor
+     - Nodesets taken at ss_cold for every operating point (about 30 Newton iterations at every
+       corner, against about 1,000 from zero); the DC-state check's transient in steps of up to
+       500 ns; the configurations side by side. No row lost a corner, code, seed or loop.
+     - ``.ci/run``: 13 min 11 s on 8 cores and 71 CPU-minutes in all; the README has each bench's
+       time. The longest run is stab at ss_cold, 2.7 min (16.5 min before).
+   * - V6
+     - A kind-analog row fails while any listed cell that its bench holds has no layout, so
+       mirror_inl on the whole channel could never pass there.
+     - serious
+     - ``signoff/nanrtd_mirror.toml`` lists the mirror alone; its inl bench biases it through
+       kit-device replicas and loads it with kit resistors.
+     - SIGNOFF PASS: zero DRC markers in both decks, LVS match of 236 devices, mirror_inl
+       0.0200 LSB at worst (ss_cold sample 5) on the extracted layout.
+   * - V7
+     - Two units that trade places keep their nets, so a placement slip is caught by neither LVS
+       nor the simulated mismatch.
+     - serious
+     - The layout fault straps every trim unit's output cascode to the IS bus, rebuilt with
+       ``make layout``.
+     - signoff's faults check: LVS fails under it (IS gains 15 cascode connections and IR loses
+       15); the clean layout passes.
+   * - V8
+     - Crossing corners added to a configuration in ``signoff/`` would run every locked row there.
+     - serious
+     - The crossings live in ``benches/crossings.toml``, outside ``signoff/``, run by
+       ``make crossings``; a case found there is kept by ``at`` on a locked corner or by a small
+       configuration of its own.
+     - ``make crossings`` (results below and in ``doc/crossings.md``). The reference's finding is
+       kept by the device_margin row at ss_cold and ff_hot, 0 and 105 C, 1.62 V (82.3 mV at
+       worst) and by ``signoff/nanrtd_crossings.toml`` (54.6 mV).
+
+Crossings
+---------
+
+Each block's shortest bench ran once at every crossing of the specification's ranges
+(``make crossings``, 25 December 2026, commit 9fe2671, schematic; ``doc/crossings.md`` has every
+figure). The reference's NMOS sinks lost their saturation margin when hot; the fix (W16 L4 NMOS
+units, the amplifier pair's body on its tail, no cascode under VBC) was then run at the same
+corners on a patched copy, and is now in the design. "meets" means every block works and meets
+what the rows need of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - crossing
+     - result
+   * - ss_cold (ss, 0 C, 1.62 V, passives high)
+     - meets: reference start-up 27.7 us, PM 62.1 deg; mirror headroom 0.778 V; buffer PM 73.8 /
+       66.0 deg, PSRR 82.6 dB, kick 157 ns.
+   * - ff_hot_1v62 (ff, 105 C, 1.62 V, passives low)
+     - reference tail MA5 at 39 mV of margin: mended, 86.2 mV with the fix. Mirror and buffer meet
+       (headroom 0.609 V, PM 61.3 deg).
+   * - ss_rclow_cold_1v62
+     - meets: least margin 51.6 mV (67.6 with the fix), headroom 0.891 V, buffer PM 63.2 deg.
+   * - ss_rclow_cold_1v98
+     - meets: least margin 107.4 mV, headroom 1.250 V, buffer PM 63.3 deg.
+   * - ss_rclow_hot_1v62
+     - VBC sink cascode MV2 at -73 mV, MA5 at 7 mV, MF2 at 30 mV: mended, 54.6 mV with the fix;
+       kept in CI by ``signoff/nanrtd_crossings.toml``. Mirror and buffer meet.
+   * - ss_rclow_hot_1v98
+     - MA5 at 8 mV: mended, 58.9 mV with the fix. Mirror and buffer meet.
+   * - ff_rchigh_cold_1v62
+     - meets: least margin 106.4 mV, start-up 20.0 us, buffer PM 73.3 deg.
+   * - ff_rchigh_cold_1v98
+     - meets: least margin 109.2 mV, start-up 15.1 us, buffer PM 73.4 deg.
+   * - ff_rchigh_hot_1v62
+     - meets: least margin 65.1 mV, headroom 0.442 V (the least of all crossings), buffer PM
+       72.5 deg.
+   * - ff_rchigh_hot_1v98
+     - meets: least margin 66.5 mV, headroom 0.801 V, buffer PM 72.6 deg.

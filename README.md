@@ -31,46 +31,92 @@ large swings.
 
 ## Results
 
-Every figure below is from the schematic: the leaf cells' netlists made from their schematics
-and the hand-written top, with estimated wire loads and no extracted layout. The table is the
-`spec/table.md` that `signoff run signoff/nanrtd.toml` wrote on 25 December 2026 for the unpatched
-copy that its fault check runs in full (`build/signoff/nanrtd/faults/clean-spec`), copied as
-written; a whole run before it gave the same figures, with the verdict SIGNOFF OPEN (all that
-failed is in `signoff/pending`). mirror_inl names the extracted layout, which is not drawn yet; its
-figure is the schematic's. model_agreement has no figure: the real-number model is not built yet.
+The mirror array is drawn (`layout/nanrtd_mirror.tcl`, 53.8 x 266.0 um) and simulated from its
+extracted layout, capacitance only, in every bench that holds it; the reference, the buffers, the
+resistors and the top are simulated from their schematics and the hand-written top, with
+estimated wire loads on the nets between blocks. Every row of the channel's configuration holds
+the extracted mirror, although signoff's status column says "on the schematic" for a
+configuration of kind models.
+
+The tables are the `spec/table.md` files that `.ci/run` wrote on a clean clone of commit e0c0777
+on 25 December 2026, copied as written. The channel (`signoff/nanrtd.toml`) gave SIGNOFF OPEN: every
+row is met but model_agreement, which has no figure because the real-number model is not built yet
+(`signoff/pending`). Both planted faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ratio error before trim, nominal code 8, strip 0 to 110 C, 25 mV of 100 kHz ripple on AVDD, worst of 30 mismatch seeds | at most 1.5 | 0.88888 | % | ss_cold sample 5 | 0.007492 | 0.88888 | met on the schematic |
-| ratio error after a one-point gain correction at a strip of 27 C | at most 0.5 | 0.026358 | % | ss_cold sample 12 | 0.0003845 | 0.026358 | met on the schematic (stretch) |
-| PSRR from AVDD to OUT_S at 100 kHz, ADC load connected | at least 40 | 53.947 | dB | ss_cold | 53.947 | 60.794 | met on the schematic |
-| PSRR from AVDD to OUT_R at 100 kHz, ADC load connected | at least 40 | 53.954 | dB | ss_cold | 53.954 | 60.806 | met on the schematic |
-| PSRR from AVDD to OUT_S at 1 MHz | at least 30 | 50.569 | dB | ss_cold | 50.569 | 62.666 | met on the schematic (stretch) |
-| PSRR from AVDD to OUT_R at 1 MHz | at least 30 | 50.742 | dB | ss_cold | 50.742 | 63.422 | met on the schematic (stretch) |
-| OUT_S, as held on the sampling capacitor, back within 0.1% of its settled value after the discharged 2 pF capacitor connects | at most 400 | 179.27 | ns | ss_cold | 119.98 | 179.27 | met on the schematic |
-| OUT_R, as held on the sampling capacitor, back within 0.1% of its settled value after the discharged 2 pF capacitor connects | at most 400 | 171.74 | ns | ss_cold | 114.51 | 171.74 | met on the schematic |
-| phase margin of each buffer's main loop (broken at INN), every code | at least 55 | 62.678 | deg | ff_hot | 62.678 | 73.85 | met on the schematic |
-| phase margin of the local loop through the pull-up error amplifier and MP alone (broken at FBU), every code | at least 50 | 76.371 | deg | ff_hot | 76.371 | 81.861 | met on the schematic |
-| phase margin of the local loop through the pull-down error amplifier and MN alone (broken at FBD), every code | at least 50 | 69.413 | deg | ff_hot | 69.413 | 96.309 | met on the schematic |
-| phase margin of the joint class-AB loop (FBU and FBD broken together), every code | at least 50 | 85.51 | deg | ff_hot | 85.51 | 92.394 | met on the schematic |
-| phase margin of the local loop through Cc, the gain stage and the class-AB stage (broken at Cc's first-stage end), every code | at least 50 | 64.852 | deg | ff_hot | 64.852 | 65.755 | met on the schematic |
-| phase margin of the current reference's amplifier loop | at least 50 | 58.663 | deg | ff_hot | 58.663 | 62.003 | met on the schematic |
-| mirror-array INL over codes 0 to 15, each output, worst of 30 mismatch seeds, extracted layout | at most 0.25 | 0.022725 | LSB | ss_cold sample 23 | 0.0030945 | 0.022725 | met on the schematic |
-| voltage that each mirror output can still rise before its current falls 1%, every code, strip at 110 C, lowest supply | at least 0.2 | 0.43406 | V | ff_hot vdd=1.62 | 0.43406 | 0.72471 | met on the schematic |
-| lowest of OUT_S and OUT_R at codes 7 to 9, strip 0 to 110 C | at least 0.25 | 0.30229 | V | ss_cold | 0.30229 | 0.40316 | met on the schematic |
-| highest of OUT_S and OUT_R at codes 7 to 9, strip 0 to 110 C | at most 0.55 | 0.46451 | V | ff_hot | 0.34838 | 0.46451 | met on the schematic |
-| AVDD current at code 15, from a transient, typical corner | at most 750 | 384.46 | uA | tt | 384.46 | 384.46 | met on the schematic |
-| reference current within 1% of its final value after AVDD reaches 90%, worst of a 1 us and a 1 ms supply ramp | at most 100 | 21.486 | us | ss_cold | 16.838 | 21.486 | met on the schematic |
-| whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled | at most 1.5 | 0.069625 | % | tt | 0.069625 | 0.069625 | met on the schematic |
-| whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled, every corner | at most 1.5 | 0.06994 | % | ss_cold | 0.060129 | 0.06994 | met on the schematic |
+| ratio error before trim, nominal code 8, strip 0 to 110 C, 25 mV of 100 kHz ripple on AVDD, worst of 30 mismatch seeds | at most 1.5 | 0.76542 | % | ss_cold sample 24 | 0.033945 | 0.76542 | met on the schematic |
+| ratio error after a one-point gain correction at a strip of 27 C | at most 0.5 | 0.078672 | % | ss_cold sample 19 | 0.02249 | 0.078672 | met on the schematic (stretch) |
+| PSRR from AVDD to OUT_S at 100 kHz, ADC load connected | at least 40 | 48.802 | dB | ss_cold | 48.802 | 53.892 | met on the schematic |
+| PSRR from AVDD to OUT_R at 100 kHz, ADC load connected | at least 40 | 49.021 | dB | ss_cold | 49.021 | 54.205 | met on the schematic |
+| PSRR from AVDD to OUT_S at 1 MHz | at least 30 | 46.472 | dB | ff_hot | 46.472 | 52.03 | met on the schematic (stretch) |
+| PSRR from AVDD to OUT_R at 1 MHz | at least 30 | 49.052 | dB | ff_hot | 49.052 | 58.884 | met on the schematic (stretch) |
+| OUT_S, as held on the sampling capacitor, back within 0.1% of its settled value after the discharged 2 pF capacitor connects | at most 400 | 182.35 | ns | ss_cold | 123.86 | 182.35 | met on the schematic |
+| OUT_R, as held on the sampling capacitor, back within 0.1% of its settled value after the discharged 2 pF capacitor connects | at most 400 | 174.87 | ns | ss_cold | 115.77 | 174.87 | met on the schematic |
+| phase margin of each buffer's main loop (broken at INN), every code | at least 55 | 62.786 | deg | ff_hot | 62.786 | 73.891 | met on the schematic |
+| phase margin of the local loop through the pull-up error amplifier and MP alone (broken at FBU), every code | at least 50 | 76.374 | deg | ff_hot | 76.374 | 81.865 | met on the schematic |
+| phase margin of the local loop through the pull-down error amplifier and MN alone (broken at FBD), every code | at least 50 | 69.402 | deg | ff_hot | 69.402 | 96.287 | met on the schematic |
+| phase margin of the joint class-AB loop (FBU and FBD broken together), every code | at least 50 | 85.498 | deg | ff_hot | 85.498 | 92.4 | met on the schematic |
+| phase margin of the local loop through Cc, the gain stage and the class-AB stage (broken at Cc's first-stage end), every code | at least 50 | 64.855 | deg | ff_hot | 64.855 | 65.764 | met on the schematic |
+| phase margin of the current reference's amplifier loop | at least 50 | 59.642 | deg | ff_hot | 59.642 | 63.284 | met on the schematic |
+| phase margin of the reference's VBP loop: replica unit and cascode, follower back to the replica's gate | at least 50 | 65.433 | deg | ff_hot | 65.433 | 71.482 | met on the schematic |
+| mirror-array INL over codes 0 to 15, each output, worst of 30 mismatch seeds, extracted layout | at most 0.25 | 0.022312 | LSB | ss_cold sample 18 | 0.0041473 | 0.022312 | met on the schematic |
+| voltage that each mirror output can still rise before its current falls 1%, every code, strip at 110 C, lowest supply | at least 0.2 | 0.43341 | V | ff_hot vdd=1.62 | 0.43341 | 0.71864 | met on the schematic |
+| lowest of OUT_S and OUT_R at codes 7 to 9, strip 0 to 110 C | at least 0.25 | 0.30348 | V | ss_cold | 0.30348 | 0.40294 | met on the schematic |
+| highest of OUT_S and OUT_R at codes 7 to 9, strip 0 to 110 C | at most 0.55 | 0.46425 | V | ff_hot | 0.34975 | 0.46425 | met on the schematic |
+| AVDD current at code 15, from a transient, typical corner | at most 750 | 384.79 | uA | tt | 384.79 | 384.79 | met on the schematic |
+| reference current within 1% of its final value after AVDD reaches 90%, worst of a 1 us and a 1 ms supply ramp | at most 100 | 22.555 | us | ss_cold | 17.432 | 22.555 | met on the schematic |
+| whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled | at most 1.5 | 0.07245 | % | tt | 0.07245 | 0.07245 | met on the schematic |
+| whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled, every corner | at most 1.5 | 0.072715 | % | ss_cold | 0.061057 | 0.072715 | met on the schematic |
 | the model's strip-to-reference output ratio against the transistors', same corner | at most 0.3 |  | % |  |  |  | not measured |
-| class-AB quiescent current of each buffer at every strip temperature, worst of 30 mismatch seeds | at least 20, at most 200 | 45.086 | uA | ss_cold sample 14 | 45.086 | 112.74 | met on the schematic |
-| least VDS - VDSAT of the devices that carry current, less the listed ones, code 8 | at least 50 | 101.8 | mV | ss_cold | 101.8 | 101.8 | met on the schematic |
+| class-AB quiescent current of each buffer at every strip temperature, worst of 30 mismatch seeds | at least 20, at most 200 | 41.711 | uA | ss_cold sample 28 | 41.711 | 115.58 | met on the schematic |
+| least VDS - VDSAT of the devices that carry current, less the listed ones, code 8, 1.62 V, 0 and 105 C | at least 50 | 82.33 | mV | ss_cold temp=105 vdd=1.62 | 82.33 | 115.8 | met on the schematic |
 
-Time: that whole run took 37 min for the rows and 7 min for the two planted faults, five
-simulations at a time on 8 cores that two record runs shared. `.ci/run` prints its own time on its
-last line: on a clean clone of commit ae6b606, with eight simulations at a time, it took
-27 min 6 s (22.5 min for the rows, 4.5 min for the faults) and gave the same table.
+The drawn mirror alone (`signoff/nanrtd_mirror.toml`, kind analog) gave SIGNOFF PASS: zero DRC
+markers in KLayout's deck and in Magic's full rules, an LVS match of its 236 devices, and INL on
+the extracted layout biased through kit-device replicas and loaded by kit resistors. Its planted
+layout fault (a trim unit's output cascode strapped to the wrong output) was caught by LVS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| mirror-array INL over codes 0 to 15, each output, worst of 30 mismatch seeds, extracted layout | at most 0.25 | 0.020015 | LSB | ss_cold sample 5 | 0.0040764 | 0.020015 | met |
+
+The slow, low-passive, hot crossing (`signoff/nanrtd_crossings.toml`), which no locked corner
+reaches, gave SIGNOFF PASS with the project's device-margin row there:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| least VDS - VDSAT of the devices that carry current, less the listed ones, code 8, slow transistors with low passives at 105 C and 1.62 V | at least 50 | 54.63 | mV | ss_rclow_hot | 54.63 | 54.63 | met on the schematic |
+
+The other crossings of the specification's ranges run outside CI (`make crossings`); their
+results and the reference's fix that they led to are in `doc/crossings.md`.
+
+### Time
+
+That `.ci/run` took 13 min 11 s on 8 cores, with 71 CPU-minutes in all (user and system time of
+the whole run). The three configurations run side by side, each with eight simulations at a time.
+Each bench's time below is the wall time of its runs, summed, from the file times in signoff's run
+folders; with up to 24 simulations on 8 cores these sums run above the CPU time.
+
+| configuration | bench | runs | summed time (min) | longest run (min) |
+|---|---|---|---|---|
+| nanrtd | inl | 90 | 20.4 | 0.26 |
+| nanrtd | ratio | 90 | 12.7 | 0.22 |
+| nanrtd | stab | 3 | 7.3 | 2.70 |
+| nanrtd | channel | 3 | 6.8 | 2.32 |
+| nanrtd | kick | 3 | 5.1 | 1.72 |
+| nanrtd | headroom | 3 | 5.1 | 1.77 |
+| nanrtd | startup | 3 | 4.2 | 1.42 |
+| nanrtd | range, psrr, idd, margins | 11 | 1.3 | 0.23 |
+| nanrtd | fault failed_op (ratio) | 90 | 13.8 | 0.21 |
+| nanrtd | fault range_bits_reversed (range) | 3 | 0.7 | 0.23 |
+| nanrtd_mirror | inl, extracted | 90 | 6.3 | 0.13 |
+| nanrtd_mirror | drc, lvs, pex, fault | | 0.3 | |
+| nanrtd_crossings | margins | 1 | 0.1 | 0.1 |
+
+Every operating point starts from nodesets taken at ss_cold (`make nodesets`), from which it
+takes about 30 Newton iterations at every corner instead of about 1,000: this took the stability
+bench from 17 to 24 CPU-minutes a corner to under 3.
 
 ## Ports
 
@@ -100,8 +146,18 @@ currents), outside CI:
 
     make records
 
+The mirror's layout, its picture in `doc/plots/`, the block benches at the crossings of the
+specification's ranges (outside CI, recorded in `doc/crossings.md`), and the operating-point
+nodesets, which must be made again after a change of a cell's nets:
+
+    make layout
+    make layout-plot
+    make crossings
+    make nodesets
+
 `signoff` is a tool that the project needs and does not contain: it is installed on the machine
-(`signoff help`) and judges every figure against the locked limits in `signoff/nanrtd.limits.toml`.
+(`signoff help`) and judges every figure against the locked limits in `signoff/nanrtd.limits.toml` and
+`signoff/nanrtd_mirror.limits.toml`.
 Its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, with its figure or reason.
 
@@ -109,12 +165,14 @@ that failed is listed in `signoff/pending`, with its figure or reason.
 
 | folder | content |
 |---|---|
-| xschem/ | leaf cells: schematics and symbols (nanrtd_rsense by hand; nanrtd_ref, nanrtd_mirror and nanrtd_buf typed out by the gen_*.py script beside each) |
+| xschem/ | leaf cells: schematics and symbols (nanrtd_rsense, nanrtd_ref and nanrtd_buf are the edited sources; nanrtd_mirror is typed out by gen_mirror.py beside it) |
+| layout/ | the mirror's Magic script and the script that draws its picture |
 | spice/ | the top level, hand-written SPICE with estimated wire loads |
-| benches/ | ngspice decks, one a figure set; lib/ holds the application fixture, the ADC load and the two measurement scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement scripts and generators, their cases and the planted faults |
-| doc/ | design review table and design failures |
+| benches/ | ngspice decks, one a figure set; lib/ holds the application fixture, the ADC load, the nodesets and the measurement scripts; blocks/ the block benches; crossings.toml the crossing corners, outside CI |
+| signoff/ | the three sign-off configurations (the channel, the drawn mirror, the slow low-passive hot crossing), the locked limits and the pending list |
+| tests/ | unit tests of the measurement scripts, the generator and the stability bench's copy of the top, their cases and the planted faults |
+| doc/ | design review table, design failures, the crossings and the plots |
 
-The tools come from the machine image: ngspice 45, xschem, signoff and the SKY130 kit under
-`$PDK_ROOT`. `.ci/run` installs make, patch and pytest, and checks that the rest is present.
+The tools come from the machine image: ngspice 45, xschem, Magic, netgen, KLayout, signoff and the
+SKY130 kit under `$PDK_ROOT`. `.ci/run` installs make, patch and pytest, and checks that the rest is
+present.
