@@ -43,6 +43,8 @@ records: netlist layout
 # (81.6 uA); each --seed family runs its two samples and the nominal point
 	signoff sim signoff/nanrtd.toml stab kick --corner tt --seed 24 --samples 2 --out build/records/r2_low
 	signoff sim signoff/nanrtd.toml stab kick --corner tt --seed 25 --samples 2 --out build/records/r2_high
+# the transistors' ratio error at codes 0 and 15, strip 0 and 110 C, against make sweep's model
+	signoff sim signoff/nanrtd.toml model_codes --corner tt,ss_cold,ff_hot -j 3 --out build/records/model_codes
 
 # operating-point starting points, taken at ss_cold (every corner converges from there);
 # run again after a change of a cell's nets
@@ -65,6 +67,32 @@ crossings: netlist layout
 
 unit:
 	python3 -m pytest -q tests
+
+# THE REAL-NUMBER MODEL
+# its parameters at each corner from the model bench's block decks; the copies in model/params/ are
+# generated and committed, for the chip's simulations and make sweep
+MODEL_SOURCES := model/nanrtd_section.sv model/nanrtd_rsense.sv model/nanrtd_ref.sv model/nanrtd_mirror.sv model/nanrtd_buf.sv model/nanrtd.sv
+.PHONY: model-params model-test sweep
+model-params: netlist layout
+	signoff sim signoff/nanrtd.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model
+	for corner in tt ss_cold ff_hot; do \
+	  cp build/model/spec/model/$$corner/nanrtd_params.sv model/params/nanrtd_params_$$corner.sv; \
+	done
+
+# the self-checking bench at typical (the unit tests run it too)
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb.vvp model/params/nanrtd_params_tt.sv $(MODEL_SOURCES) model/nanrtd_tb.sv
+	vvp -n build/model/tb.vvp
+
+# ratio error over strip temperature at every code and corner, from the model, outside CI
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+
+sweep: build/venv/bin/python
+	@mkdir -p doc/records
+	build/venv/bin/python model/sweep.py doc/records/ratio_sweep.csv doc/plots/ratio_sweep.png
 
 # every configuration, whole, side by side (the mirror's is short); only SIGNOFF PASS is signed off
 signoff: netlist layout

@@ -155,6 +155,16 @@ nodesets, which must be made again after a change of a cell's nets:
     make crossings
     make nodesets
 
+The real-number model (`doc/model.md`): its parameters at the three corners from the model
+bench's block simulations, written to `model/params/`; its self-checking Icarus bench; and the
+ratio error against strip temperature at every code and corner from the model, outside CI, to
+`doc/records/ratio_sweep.csv` and `doc/plots/ratio_sweep.png` (matplotlib, installed from PyPI into
+`build/venv`):
+
+    make model-params
+    make model-test
+    make sweep
+
 `signoff` is a tool that the project needs and does not contain: it is installed on the machine
 (`signoff help`) and judges every figure against the locked limits in `signoff/nanrtd.limits.toml` and
 `signoff/nanrtd_mirror.limits.toml`.
@@ -168,11 +178,12 @@ that failed is listed in `signoff/pending`, with its figure or reason.
 | xschem/ | leaf cells: schematics and symbols (nanrtd_rsense, nanrtd_ref and nanrtd_buf are the edited sources; nanrtd_mirror is typed out by gen_mirror.py beside it) |
 | layout/ | the mirror's Magic script and the script that draws its picture |
 | spice/ | the top level, hand-written SPICE with estimated wire loads |
-| benches/ | ngspice decks, one a figure set; lib/ holds the application fixture, the ADC load, the nodesets and the measurement scripts; blocks/ the block benches; crossings.toml the crossing corners, outside CI |
+| model/ | the real-number SystemVerilog model, one block a file, its benches, the generated parameter packages (params/) and the sweep script |
+| benches/ | ngspice decks, one a figure set; model.py and model/ the model bench and its block decks; lib/ holds the application fixture, the ADC load, the nodesets and the measurement scripts; blocks/ the block benches; crossings.toml the crossing corners, outside CI |
 | signoff/ | the three sign-off configurations (the channel, the drawn mirror, the slow low-passive hot crossing), the locked limits and the pending list |
-| tests/ | unit tests of the measurement scripts, the generator and the stability bench's copy of the top, their cases and the planted faults |
-| doc/ | design review table, design failures, the crossings and the plots |
+| tests/ | unit tests of the measurement scripts, the model bench, the model's Icarus bench (with planted model bugs), the generator and the stability bench's copy of the top, their cases and the planted faults |
+| doc/ | design review table, design failures, the crossings, the model, records and the plots |
 
-The tools come from the machine image: ngspice 45, xschem, Magic, netgen, KLayout, signoff and the
-SKY130 kit under `$PDK_ROOT`. `.ci/run` installs make, patch and pytest, and checks that the rest is
+The tools come from the machine image: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog,
+signoff and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs make, patch and pytest, and checks that the rest is
 present.

@@ -168,3 +168,36 @@ The first plate failed m2.3b and met2.3a (Magic) and m2.3ab (KLayout): a plate w
 needs 0.28 um to other metal 2, not 0.14, and the VBP jog and its islands were drawn at 0.14 to
 0.19 um. A via2 off the metal-3 shield also left a pad under minimum area (m3.6). The plate now
 starts clear of the jog, its holes are wider, and the shield runs up to cover the via.
+
+## Model: R1 read as the cell at 0 C
+The first model run put the reference's core current 6 % low: R1's cell saw a body temperature of
+0 C. Icarus gives an input port tied to `$realtobits` of a constant the value 0, and a module
+whose inputs never change never runs an `always @*`. Constants now reach ports through wires, and
+every block computes in functions under continuous assignments, which run at time 0.
+
+## Model: a loop through the strip that never ended
+The mirror's current reads its output's voltage, which the strip makes from that current. With the
+voltage rounded to 1 uV, a reading that sat on a rounding step toggled for ever between two
+values in zero time, and Icarus ran out of memory. Each output now takes up a new voltage only
+once it has moved by more than 1 uV, so the loop ends after one pass.
+
+## Model: an infinite current at time 0
+With AVDD already at the corner's supply at time 0, the reference divided by an R1 that its cell
+had not yet evaluated (0), the mirror's outputs went to plus and minus infinity in turn, and the
+loop above never settled. The reference gives no current while R1 reads 0, and a mirror output
+ignores a voltage beyond 10 V.
+
+## Model: a straight-line buffer at ff_hot
+A gain and offset fitted over 0.28 to 0.48 V put the ff_hot buffer's gain 0.9 % high: its input
+pair nears triode at low inputs, and its error grows from -0.1 mV at 0.55 V to -3.3 mV at 0.25 V.
+The model's buffer has an exponential droop term, fitted over 0.25 to 0.61 V with the offset and
+gain error (within 0.06 mV at ff_hot); make sweep's ratio error at code 0 agrees with the
+transistors' to 0.02 % (make records, model_codes).
+
+## Model: supply coupling at 1 MHz
+One first-order section fitted at 100 kHz gave the supply coupling at 1 MHz 2 to 30 times low:
+the buffers' coupling rises by about 40 dB a decade there, as their loop gain falls. An exact
+second-order fit through both frequencies had poles in the right half-plane. Each coupling is now
+a slow section, a fast one and the fast one squared, through both frequencies within 2 %, with the
+least total amplitude among such fits, since larger sets cancel each other at the two
+frequencies and ring on a supply step.
