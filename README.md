@@ -38,10 +38,12 @@ estimated wire loads on the nets between blocks. Every row of the channel's conf
 the extracted mirror, although signoff's status column says "on the schematic" for a
 configuration of kind models.
 
-The tables are the `spec/table.md` files that `.ci/run` wrote on a clean clone of commit e0c0777
-on 25 December 2026, copied as written. The channel (`signoff/nanrtd.toml`) gave SIGNOFF OPEN: every
-row is met but model_agreement, which has no figure because the real-number model is not built yet
-(`signoff/pending`). Both planted faults were caught.
+The tables are the `spec/table.md` files that `.ci/run` wrote on a clean clone of commit 3bfd214
+on 25 December 2026, copied as written. All three configurations gave SIGNOFF PASS, and the
+channel's three planted faults were caught (a reversed range bus, a failed operating point, and an
+emitter of the reference's Q2 array left open, which moves the model's strip current past the
+project's strip_current_law row). The model rows come from the real-number model with parameters
+from block simulations at the same corner (`doc/model.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,9 +70,10 @@ row is met but model_agreement, which has no figure because the real-number mode
 | reference current within 1% of its final value after AVDD reaches 90%, worst of a 1 us and a 1 ms supply ramp | at most 100 | 22.555 | us | ss_cold | 17.432 | 22.555 | met on the schematic |
 | whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled | at most 1.5 | 0.07245 | % | tt | 0.07245 | 0.07245 | met on the schematic |
 | whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled, every corner | at most 1.5 | 0.072715 | % | ss_cold | 0.061057 | 0.072715 | met on the schematic |
-| the model's strip-to-reference output ratio against the transistors', same corner | at most 0.3 |  | % |  |  |  | not measured |
+| the model's strip-to-reference output ratio against the transistors', same corner | at most 0.3 | 0.002073 | % | ff_hot | 0.0001353 | 0.002073 | met on the schematic |
 | class-AB quiescent current of each buffer at every strip temperature, worst of 30 mismatch seeds | at least 20, at most 200 | 41.711 | uA | ss_cold sample 28 | 41.711 | 115.58 | met on the schematic |
 | least VDS - VDSAT of the devices that carry current, less the listed ones, code 8, 1.62 V, 0 and 105 C | at least 50 | 82.33 | mV | ss_cold temp=105 vdd=1.62 | 82.33 | 115.8 | met on the schematic |
+| the model's strip current at code 8 against its design law, 24 units of 4/15 of VT ln 8 / R1 at the die's temperature; the ratio cancels a slip here, and no locked row sees one under 15 % | at least -4, at most 4 | 2.4174 | % | ff_hot | 1.0735 | 2.4174 | met on the schematic |
 
 The drawn mirror alone (`signoff/nanrtd_mirror.toml`, kind analog) gave SIGNOFF PASS: zero DRC
 markers in KLayout's deck and in Magic's full rules, an LVS match of its 236 devices, and INL on
@@ -93,7 +96,7 @@ results and the reference's fix that they led to are in `doc/crossings.md`.
 
 ### Time
 
-That `.ci/run` took 13 min 11 s on 8 cores, with 71 CPU-minutes in all (user and system time of
+The run of 3bfd214 took 17 min 44 s with 80 CPU-minutes, with other simulations sharing the machine. The bench times below are from the earlier run of e0c0777, before the model. That `.ci/run` took 13 min 11 s on 8 cores, with 71 CPU-minutes in all (user and system time of
 the whole run). The three configurations run side by side, each with eight simulations at a time.
 Each bench's time below is the wall time of its runs, summed, from the file times in signoff's run
 folders; with up to 24 simulations on 8 cores these sums run above the CPU time.
