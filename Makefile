@@ -94,6 +94,30 @@ sweep: build/venv/bin/python
 	@mkdir -p doc/records
 	build/venv/bin/python model/sweep.py doc/records/ratio_sweep.csv doc/plots/ratio_sweep.png
 
+# the datasheet's main curves (doc/plots/) and the numbers read off them (doc/records/datasheet_figures.txt),
+# outside CI: ratio's 30 samples at each locked corner, the nominal ratio, curves and kick at each, stab at tt
+.PHONY: datasheet schematics
+datasheet: netlist layout layout-plot schematics build/venv/bin/python
+	rm -rf build/datasheet
+	signoff sim signoff/nanrtd.toml ratio --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/datasheet/samples
+	signoff sim signoff/nanrtd.toml ratio curves kick --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/datasheet/nominal
+	signoff sim signoff/nanrtd.toml stab --corner tt --out build/datasheet/stab
+	@mkdir -p doc/records
+	build/venv/bin/python benches/records/datasheet.py build/datasheet doc/plots doc/records/datasheet_figures.txt
+
+# each cell's sheet as a picture: xschem's SVG, drawn by rsvg-convert (Debian's librsvg2-bin),
+# cropped to the drawing, at most 3600 px wide and cut to 256 colours
+export CROP := import sys; from PIL import Image, ImageOps; im = Image.open(sys.argv[1]).convert("RGB"); \
+  b = ImageOps.invert(im).getbbox(); im = im.crop((max(b[0] - 20, 0), max(b[1] - 20, 0), b[2] + 20, b[3] + 20)); \
+  im.thumbnail((3600, 2400)); im.quantize(256).save(sys.argv[2], optimize=True)
+schematics: build/venv/bin/python
+	@mkdir -p build/schematics $${HOME:-/tmp}/.xschem
+	for cell in $(CELLS); do \
+	  xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --svg --plotfile build/schematics/$$cell.svg xschem/$$cell.sch && \
+	  rsvg-convert -b white -w 5000 build/schematics/$$cell.svg -o build/schematics/$$cell.png && \
+	  build/venv/bin/python -c "$$CROP" build/schematics/$$cell.png doc/plots/sch_$$cell.png || exit 1; \
+	done
+
 # every configuration, whole, side by side (the mirror's is short); only SIGNOFF PASS is signed off
 signoff: netlist layout
 	@mkdir -p build/logs; status=0; pids=""; \

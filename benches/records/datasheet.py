@@ -1,0 +1,507 @@
+"""The datasheet's main curves from make datasheet's runs: doc/plots/{ratio_error,psrr,zout,kick,loop}.png
+and doc/records/datasheet_figures.txt, which names each run and gives the numbers read off the curves.
+
+RUNS (build/datasheet) holds signoff sim's output folders:
+    samples/spec/ratio/CORNER_sample_N   ratio, 30 mismatch samples at each locked corner
+    nominal/spec/BENCH/CORNER            ratio, curves and kick at each locked corner, nominal
+    stab/spec/stab/tt                    stab at tt
+Everything is transistor-level: the cells from their schematics, the mirror from its extracted
+layout (capacitance only). Each run's operating-point guards must be silent and whole."""
+
+import cmath
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import figures  # noqa: E402
+import loopgain  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+OUTPUTS = {"out_s": "OUT_S", "out_r": "OUT_R"}  # the curves deck's names
+KICKS = {"strip": "OUT_S", "ref": "OUT_R"}  # the kick bench's
+COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
+BOLTZMANN = 1.380649e-23
+ADC_CAPACITANCE = 2e-12
+SETTLE_BAND = 1e-3  # the kick row's 0.1 %
+SETTLE_LIMIT_NS = 400.0
+PSRR_LIMITS = {1e5: 40.0, 1e6: 30.0}  # locked rows, dB
+NOISE_BANDS = [(10, 1e4), (1e4, 1e6), (1e6, 1e9)]  # Hz, for the share of each
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# READING
+
+def run_folders(root):
+    """{(corner, sample or None): folder} of one bench's output, from signoff's folder names."""
+    found = {}
+    for folder in sorted(Path(root).iterdir()) if Path(root).is_dir() else []:
+        if not folder.is_dir():
+            continue
+        match = re.fullmatch(r"([a-z][a-z0-9_]*?)(?:_sample_(\d+))?", folder.name)
+        if not match:
+            raise DatasheetError(f"{folder}: not a corner's or a sample's folder")
+        found[(match[1], int(match[2]) if match[2] else None)] = folder
+    if not found:
+        raise DatasheetError(f"no run folder in {root}")
+    return found
+
+
+def run_log(folder):
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise DatasheetError(f"{folder}: no run.log")
+    return path.read_text(errors="replace")
+
+
+def seed(folder):
+    """The mismatch seed that signoff gave the run."""
+    text = (Path(folder) / "run.sp").read_text(errors="replace") if (Path(folder) / "run.sp").is_file() else ""
+    match = re.search(r"(?m)^\.option\s+seed=(\d+)", text)
+    if not match:
+        raise DatasheetError(f"{folder}: no seed in run.sp")
+    return int(match[1])
+
+
+def trusted(text, operating_points, dc_states=0):
+    """Raise unless the log holds the guards' whole records and none of them tripped."""
+    tripped = figures.guards(text)
+    if tripped:
+        raise DatasheetError(f"a guard tripped: {tripped[0]}")
+    for kind, count, wanted in (("guard", 4, operating_points), ("dc_state", 1, dc_states)):
+        found = figures.records(text, kind)
+        if len(found) != wanted:
+            raise DatasheetError(f"{len(found)} 'rec {kind}' records, {wanted} expected")
+        for fields in found:
+            figures.numbers(fields, count, f"rec {kind}")
+
+
+def response(path):
+    """(frequencies, complex values) from wrdata's file of one complex vector: f, re, im a line."""
+    freqs, values = [], []
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path}: missing")
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        try:
+            f, re_, im = figures.numbers(line.split(), 3, f"{Path(path).name}:{number}")
+        except figures.BenchError as error:
+            raise DatasheetError(str(error)) from None
+        if f <= 0 or (freqs and f <= freqs[-1]):
+            raise DatasheetError(f"{path}:{number}: frequency does not rise")
+        freqs.append(f)
+        values.append(complex(re_, im))
+    if len(freqs) < 10:
+        raise DatasheetError(f"{path}: {len(freqs)} points, too few for a sweep")
+    return freqs, values
+
+
+def noise_records(text):
+    """{output: integrated output noise in V rms} from the 'rec noise OUTPUT VALUE' lines."""
+    found = {}
+    for fields in figures.records(text, "noise"):
+        if len(fields) != 2 or fields[0] not in OUTPUTS or fields[0] in found:
+            raise DatasheetError(f"rec noise: {' '.join(fields)}")
+        (value,) = figures.numbers(fields[1:], 1, "rec noise")
+        if value <= 0:
+            raise DatasheetError(f"rec noise: {fields[0]} has no noise")
+        found[fields[0]] = value
+    if set(found) != set(OUTPUTS):
+        raise DatasheetError(f"noise records for {sorted(found)}, not out_s and out_r")
+    return found
+
+
+# MEASUREMENTS
+
+def ratio_curve(text):
+    """{strip temperature: (error before trim, error after the one-point correction at 27 C)} in %, signed,
+    without the ripple term, from the ratio bench's records."""
+    measured = {}
+    for fields in figures.records(text, "ratio"):
+        tstrip, vs, vr, rs, rref = figures.numbers(fields, 11, "rec ratio")[:5]
+        if vr == 0 or rs == 0 or rref == 0:
+            raise DatasheetError(f"rec ratio at {tstrip:g} C: a zero divisor")
+        measured[tstrip] = (vs / vr) / (rs / rref)
+    if sorted(measured) != [0, 27, 55, 85, 110]:
+        raise DatasheetError(f"ratio records at {sorted(measured)}, not at strips of 0, 27, 55, 85 and 110 C")
+    return {t: (100 * (m - 1), 100 * (m / measured[27] - 1)) for t, m in sorted(measured.items())}
+
+
+def worst_run(errors):
+    """The key of the largest error."""
+    if not errors:
+        raise DatasheetError("no run to pick a worst from")
+    if not all(math.isfinite(value) for value in errors.values()):
+        raise DatasheetError("an error is not finite")
+    return max(errors, key=lambda key: errors[key])
+
+
+def log_at(freqs, values, point):
+    """values at frequency point, linearly in log frequency between samples."""
+    if not freqs[0] <= point <= freqs[-1]:
+        raise DatasheetError(f"{point:g} Hz lies outside the sweep ({freqs[0]:g} to {freqs[-1]:g} Hz)")
+    return figures.at([math.log10(f) for f in freqs], values, math.log10(point))
+
+
+def psrr_db(values):
+    """Supply rejection in dB from each output's response to 1 V on AVDD."""
+    if any(value == 0 for value in values):
+        raise DatasheetError("no response to the supply")
+    return [-20 * math.log10(abs(value)) for value in values]
+
+
+def impedance(values, injected=1.0):
+    """|Z| in Ohm from the output's response to the injected AC current in A."""
+    if injected == 0:
+        raise DatasheetError("no current injected")
+    return [abs(value / injected) for value in values]
+
+
+def integrated_noise(freqs, densities, low=None, high=None):
+    """rms of a density in V/sqrt(Hz) over the sweep, or over its points from low to high Hz; trapezoids in
+    power on a linear frequency axis."""
+    if len(freqs) != len(densities) or any(later <= earlier for earlier, later in zip(freqs, freqs[1:])):
+        raise DatasheetError("the noise sweep does not rise")
+    if any(density < 0 or not math.isfinite(density) for density in densities):
+        raise DatasheetError("a noise density is negative or not finite")
+    if low is not None or high is not None:
+        low, high = (freqs[0] if low is None else low), (freqs[-1] if high is None else high)
+        inside = [(f, d) for f, d in zip(freqs, densities) if low * (1 - 1e-9) <= f <= high * (1 + 1e-9)]
+        freqs, densities = [f for f, _ in inside], [d for _, d in inside]
+    if len(freqs) < 2:
+        raise DatasheetError("fewer than two noise points in the band")
+    power = sum((f2 - f1) * (d1 * d1 + d2 * d2) / 2 for f1, f2, d1, d2 in zip(freqs, freqs[1:], densities, densities[1:]))
+    return math.sqrt(power)
+
+
+def kt_c_noise(capacitance, celsius):
+    """rms voltage of kT/C."""
+    if capacitance <= 0 or celsius <= -273.15:
+        raise DatasheetError("kT/C of a capacitance or a temperature that is not positive")
+    return math.sqrt(BOLTZMANN * (celsius + 273.15) / capacitance)
+
+
+def kick_curves(text, folder):
+    """{output: (ns after the capacitor connects, deviation from the settled value in %, settling time in ns)}.
+
+    The settling time is the kick row's own figure (figures.kick)."""
+    times, (sample,) = figures.table(Path(folder) / "kick.dat", 1)
+    settle, _ = figures.kick(text, folder)
+    curves = {}
+    for fields in figures.records(text, "kick"):
+        output = fields[0]
+        connect, start, stop = figures.numbers(fields[1:], 3, "rec kick")
+        settled = figures.mean(times, sample, start, stop)
+        inside = [(t, v) for t, v in zip(times, sample) if connect <= t <= stop]
+        curves[output] = ([1e9 * (t - connect) for t, _ in inside], [100 * (v / settled - 1) for _, v in inside],
+                          settle[f"{output}_settle_ns"])
+    if set(curves) != set(KICKS):
+        raise DatasheetError(f"kick records for {sorted(curves)}, not strip and ref")
+    return curves
+
+
+def unwrapped_phase(gains):
+    """Phase in degrees, continuous from the first point's principal value."""
+    phases, last = [], None
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if last is not None:
+            phase -= 360.0 * round((phase - last) / 360.0)
+        phases.append(phase)
+        last = phase
+    return phases
+
+
+def least_margin(folder, kind="main"):
+    """(file name, frequencies, loop gains, phase margin, crossover) of the kind's loop with the least margin,
+    through loopgain.py's own Tian gain and margin."""
+    files = sorted(Path(folder).glob(f"{kind}__*.loop"))
+    if not files:
+        raise DatasheetError(f"no {kind}__*.loop file in {folder}")
+    if loopgain.tripped(folder):
+        raise DatasheetError(f"{folder}: a guard tripped")
+    loops = {}
+    for path in files:
+        try:
+            freqs, gains = loopgain.read_loop(path)
+        except loopgain.LoopError as error:
+            raise DatasheetError(str(error)) from None
+        pm, crossing = loopgain.margin(freqs, gains)
+        if pm == loopgain.FAILED:
+            raise DatasheetError(f"{path.name}: no phase margin")
+        loops[path.name] = (freqs, gains, pm, crossing)
+    name = worst_run({name: -loop[2] for name, loop in loops.items()})
+    return (name, *loops[name])
+
+
+def loop_tag(name):
+    """'buffer, code, ADC switch' from a loop file's name, main__s_c3_sw1.loop."""
+    match = re.fullmatch(r"[a-z0-9]+__([sr])_c(\d+)_sw([01])\.loop", name)
+    if not match:
+        raise DatasheetError(f"{name}: not a buffer loop's file")
+    return f"{'strip' if match[1] == 's' else 'reference'} buffer, code {match[2]}, ADC switch {'closed' if match[3] == '1' else 'open'}"
+
+
+# THE RUNS
+
+def ratio_runs(runs):
+    """The nominal tt run's curve and the worst sample's, by the ratio row's own figure (err_pct, ripple included)."""
+    errors, folders = {}, run_folders(Path(runs) / "samples" / "spec" / "ratio")
+    for key, folder in folders.items():
+        if key[1] is None or key[0] not in CORNERS:
+            raise DatasheetError(f"{folder}: not one of the mismatch samples")
+        text = run_log(folder)
+        trusted(text, 5, 5)
+        errors[key] = figures.ratio(text, folder)[0]["err_pct"]
+    if len(errors) != 30 * len(CORNERS):
+        raise DatasheetError(f"{len(errors)} ratio samples, {30 * len(CORNERS)} expected")
+    worst = worst_run(errors)
+    nominal = Path(runs) / "nominal" / "spec" / "ratio" / "tt"
+    text = run_log(nominal)
+    trusted(text, 5, 5)
+    worst_text = run_log(folders[worst])
+    return {"nominal": (nominal, ratio_curve(text), figures.ratio(text, nominal)[0]),
+            "worst": (folders[worst], ratio_curve(worst_text), figures.ratio(worst_text, folders[worst])[0]),
+            "worst_key": worst, "worst_seed": seed(folders[worst]),
+            "per_corner": {corner: max((e, k[1]) for k, e in errors.items() if k[0] == corner) for corner in CORNERS}}
+
+
+def curves_runs(runs):
+    """{corner: {'psrr'|'zout'|'noise': {output: ...}}} from the curves deck at each corner."""
+    found = {}
+    for corner in CORNERS:
+        folder = Path(runs) / "nominal" / "spec" / "curves" / corner
+        text = run_log(folder)
+        trusted(text, 2, 2)
+        totals = noise_records(text)
+        entry = {"folder": folder, "psrr": {}, "zout": {}, "noise": {}}
+        for output in OUTPUTS:
+            freqs, values = response(folder / f"psrr_{output}.dat")
+            entry["psrr"][output] = (freqs, psrr_db(values))
+            freqs, values = response(folder / f"zout_{output}.dat")
+            entry["zout"][output] = (freqs, impedance(values))
+            freqs, (density,) = figures.table(folder / f"noise_{output}.dat", 1)
+            check = integrated_noise(freqs, density)
+            if abs(check / totals[output] - 1) > 0.05:
+                raise DatasheetError(f"{corner} {output}: ngspice's total {totals[output]:g} V against "
+                                     f"{check:g} V from its density")
+            entry["noise"][output] = (freqs[0], freqs[-1], totals[output],
+                                      [integrated_noise(freqs, density, low, high) for low, high in NOISE_BANDS])
+        found[corner] = entry
+    return found
+
+
+def kick_runs(runs):
+    found = {}
+    for corner in CORNERS:
+        folder = Path(runs) / "nominal" / "spec" / "kick" / corner
+        text = run_log(folder)
+        trusted(text, 1)
+        found[corner] = (folder, kick_curves(text, folder))
+    return found
+
+
+# DRAWING (matplotlib only here)
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7, "axes.grid": True,
+                         "grid.alpha": 0.3, "savefig.dpi": 100})
+    return plt
+
+
+def finish(plt, figure, path, source):
+    """Footer naming the run, then a 256-colour PNG: the committed plots stay small."""
+    import io
+    from PIL import Image
+
+    figure.text(0.005, 0.005, source, fontsize=6, color="0.35", ha="left", va="bottom", wrap=True)
+    figure.tight_layout(rect=(0, 0.04 * (1 + source.count("\n")), 1, 1))
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(256).save(path, optimize=True)
+
+
+def draw_ratio(path, ratio, source):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(6, 4), sharex=True)
+    corner, sample = ratio["worst_key"]
+    runs = (("nominal", "#1f77b4", "tt, nominal"), ("worst", "#d62728", f"{corner} sample {sample}, worst of 90"))
+    for side, (axis, title) in enumerate(zip(axes, ("before trim", "after a one-point correction at 27 C"))):
+        for key, colour, label in runs:
+            curve = ratio[key][1]
+            axis.plot(list(curve), [curve[t][side] for t in curve], "o-", color=colour, label=label)
+        axis.axhline(0, color="0.5", lw=0.6)
+        axis.set_xlabel("strip temperature (C)")
+        axis.set_title(title)
+    axes[0].set_ylabel("ratio error (%)")
+    axes[0].legend(loc="center right")
+    figure.suptitle("Ratio error at code 8, without the ripple term (the worst is picked with it)", fontsize=9)
+    finish(plt, figure, path, source)
+
+
+def draw_bode(path, curves, key, ylabel, title, source, log_y=False, limits=None):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(6, 4), sharey=True)
+    for axis, output in zip(axes, OUTPUTS):
+        for corner in CORNERS:
+            freqs, values = curves[corner][key][output]
+            axis.plot(freqs, values, color=COLOURS[corner], label=corner)
+        for f, limit in (limits or {}).items():
+            axis.plot([f], [limit], "kv", ms=5, label="limit" if f == min(limits) else None)
+        axis.set_xscale("log")
+        if log_y:
+            axis.set_yscale("log")
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_title(OUTPUTS[output])
+    axes[0].set_ylabel(ylabel)
+    axes[0].legend(loc="best")
+    figure.suptitle(title, fontsize=9)
+    finish(plt, figure, path, source)
+
+
+def draw_kick(path, kicks, source):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(6, 4), sharey=True)
+    for axis, output in zip(axes, KICKS):
+        for corner in CORNERS:
+            times, deviation, settle = kicks[corner][1][output]
+            shown = [(t, d) for t, d in zip(times, deviation) if t <= 600]
+            axis.plot([t for t, _ in shown], [d for _, d in shown], color=COLOURS[corner], lw=1,
+                      label=f"{corner}: {settle:.0f} ns")
+        for edge in (-100 * SETTLE_BAND, 100 * SETTLE_BAND):
+            axis.axhline(edge, color="k", lw=0.6, ls="--")
+        axis.axvline(SETTLE_LIMIT_NS, color="k", lw=0.8)
+        axis.set_yscale("symlog", linthresh=100 * SETTLE_BAND, linscale=1.0)
+        axis.set_ylim(-110, 110)
+        axis.set_xlim(0, 600)
+        axis.set_xlabel("time after the switch closes (ns)")
+        axis.set_title(f"{KICKS[output]} as held")
+        axis.legend(loc="upper right", title="settled to 0.1 %")
+    axes[0].set_ylabel("sample minus its settled value (%)")
+    figure.suptitle("Kick of the discharged 2 pF, 0.1 % band (dashed), 400 ns limit", fontsize=9)
+    finish(plt, figure, path, source)
+
+
+def draw_loop(path, loop, source):
+    plt = pyplot()
+    name, freqs, gains, pm, crossing = loop
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    upper.plot(freqs, [20 * math.log10(abs(g)) for g in gains], color="#1f77b4")
+    upper.axhline(0, color="k", lw=0.6)
+    upper.set_ylabel("loop gain (dB)")
+    lower.plot(freqs, unwrapped_phase(gains), color="#d62728")
+    lower.axhline(-180, color="k", lw=0.6)
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    for axis in (upper, lower):
+        axis.set_xscale("log")
+        axis.axvline(crossing, color="0.4", lw=0.8, ls="--")
+    lower.annotate(f"{pm:.1f} deg at {crossing / 1e6:.3g} MHz", (crossing, -180 + pm), xytext=(6, 6),
+                   textcoords="offset points")
+    upper.set_title(f"Main loop at tt, least margin: {loop_tag(name)}")
+    finish(plt, figure, path, source)
+
+
+# TEXT
+
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
+
+
+def band(frequency):
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz"), (1, "Hz")):
+        if frequency >= scale:
+            return f"{frequency / scale:g} {unit}"
+    return f"{frequency:g} Hz"
+
+
+def where(folder):
+    """bench, corner and sample of a run folder."""
+    folder = Path(folder)
+    corner, sample = re.fullmatch(r"([a-z][a-z0-9_]*?)(?:_sample_(\d+))?", folder.name).groups()
+    return f"bench {folder.parent.name}, {corner}, " + (f"sample {sample} (seed {seed(folder)})" if sample else "nominal")
+
+
+def text_record(ratio, curves, kicks, loop, stab_folder, state):
+    lines = [f"# make datasheet (benches/records/datasheet.py), at {state}: transistor level, cells from their",
+             "# schematics, the mirror from its extracted layout (capacitance only). Runs under build/datasheet/.",
+             "",
+             "ratio_error.png: ratio error against strip temperature, code 8, without the ripple term",
+             f"  {where(ratio['nominal'][0])}: err_pct {ratio['nominal'][2]['err_pct']:.4f} %, "
+             f"err_1pt_pct {ratio['nominal'][2]['err_1pt_pct']:.4f} % (both with the ripple term)",
+             f"  worst of {30 * len(CORNERS)} samples by err_pct: {where(ratio['worst'][0])}: "
+             f"err_pct {ratio['worst'][2]['err_pct']:.4f} %, err_1pt_pct {ratio['worst'][2]['err_1pt_pct']:.4f} %, "
+             f"of which ripple {ratio['worst'][2]['ripple_pct']:.4f} %"]
+    for corner, (error, sample) in ratio["per_corner"].items():
+        lines.append(f"  worst at {corner}: sample {sample}, err_pct {error:.4f} %")
+    lines += ["", "psrr.png: PSRR from AVDD, ADC switch closed on the output; zout.png: |Z| at the output in the",
+              "application, the ADC's 2 pF and the lines' capacitance included; noise: .noise of each output"]
+    for corner in CORNERS:
+        entry = curves[corner]
+        lines.append(f"  {where(entry['folder'])}")
+        for output, pin in OUTPUTS.items():
+            freqs, db = entry["psrr"][output]
+            zf, z = entry["zout"][output]
+            low, high, total, bands = entry["noise"][output]
+            shares = ", ".join(f"{1e6 * value:.1f} uV from {band(a)} to {band(b)}" for (a, b), value in zip(NOISE_BANDS, bands))
+            lines.append(f"    {pin}: PSRR {log_at(freqs, db, 1e5):.2f} dB at 100 kHz, {log_at(freqs, db, 1e6):.2f} dB at 1 MHz; "
+                         f"Zout {log_at(zf, z, 1e6):.4g} Ohm at 1 MHz")
+            lines.append(f"      noise {1e6 * total:.1f} uV rms from {band(low)} to {band(high)} ({shares})")
+    lines += [f"  kT/C of the ADC's {ADC_CAPACITANCE * 1e12:g} pF at 27 C: {1e6 * kt_c_noise(ADC_CAPACITANCE, 27):.2f} uV rms",
+              "  (the noise is an estimate from .noise at the operating point: ngspice has no periodic noise analysis)",
+              "", "kick.png: the sampling capacitor after it connects, settling to 0.1 % (row limit 400 ns)"]
+    for corner in CORNERS:
+        folder, curves_ = kicks[corner]
+        lines.append(f"  {where(folder)}: OUT_S {curves_['strip'][2]:.1f} ns, OUT_R {curves_['ref'][2]:.1f} ns")
+    name, _, _, pm, crossing = loop
+    lines += ["", "loop.png: main loop gain and phase, least margin over the codes, outputs and switch states",
+              f"  {where(stab_folder)}: {name} ({loop_tag(name)}): {pm:.2f} deg at {crossing / 1e6:.4g} MHz",
+              "", "mirror_layout.png: make layout-plot, from build/layout/nanrtd_mirror.gds"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise DatasheetError("usage: datasheet.py RUNS PLOTS FIGURES_TXT")
+    runs, plots, record = Path(argv[1]), Path(argv[2]), Path(argv[3])
+    ratio = ratio_runs(runs)
+    curves = curves_runs(runs)
+    kicks = kick_runs(runs)
+    stab_folder = runs / "stab" / "spec" / "stab" / "tt"
+    loop = least_margin(stab_folder)
+    state = commit()
+    transistors = f"transistors, schematic cells, extracted mirror; make datasheet at {state}"
+    corner, sample = ratio["worst_key"]
+    draw_ratio(plots / "ratio_error.png", ratio,
+               f"signoff sim ratio: tt nominal; {corner} sample {sample} (seed {ratio['worst_seed']}), the largest err_pct "
+               f"of 30 samples at each of tt, ss_cold, ff_hot\n{transistors}")
+    draw_bode(plots / "psrr.png", curves, "psrr", "PSRR (dB)", "Supply rejection from AVDD, ADC switch closed on the output",
+              f"signoff sim curves, nominal; {transistors}", limits=PSRR_LIMITS)
+    draw_bode(plots / "zout.png", curves, "zout", "|Z| (Ohm)",
+              "Output impedance in the application, ADC switch closed (its 2 pF and the wires included)",
+              f"signoff sim curves, nominal; {transistors}", log_y=True)
+    draw_kick(plots / "kick.png", kicks, f"signoff sim kick, nominal (kick.dat); {transistors}")
+    draw_loop(plots / "loop.png", loop, f"signoff sim stab, tt nominal ({loop[0]}, loopgain.py); {transistors}")
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(text_record(ratio, curves, kicks, loop, stab_folder, state))
+    print(record.read_text(), end="")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (DatasheetError, figures.BenchError, loopgain.LoopError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
