@@ -322,7 +322,6 @@ C {iopin.sym} 3560 -100 0 0 {name=p7 lab=OUT}
 C {iopin.sym} -300 -260 0 1 {name=p8 lab=IB}
 C {iopin.sym} -300 -460 0 1 {name=p9 lab=AVDD}
 C {iopin.sym} -300 240 0 1 {name=p10 lab=AGND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -360 2 1 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -360 0 1 {name=MB
 W=10
 L=2
@@ -336,6 +335,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -360 2 1 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -360 0 0 {name=MBN
 W=2.5
 L=2
@@ -362,10 +362,23 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 770 -240 0 0 {name=MT1
-W=15
-L=2
-nf=6
+C {sky130_fd_pr/nfet_01v8.sym} 3120 170 0 0 {name=MKN
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 -360 0 0 {name=MKP
+W=0.42
+L=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -375,10 +388,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -100 0 0 {name=M2
-W=100
-L=6
-nf=10
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 770 -240 0 0 {name=MT1
+W=15
+L=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -401,7 +414,20 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 100 0 1 {name=M3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -100 0 0 {name=M2
+W=100
+L=6
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 100 0 0 {name=M4
 W=30
 L=15
 nf=1
@@ -414,7 +440,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 100 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 100 0 1 {name=M3
 W=30
 L=15
 nf=1
@@ -454,39 +480,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 100 0 0 {name=CY model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -300 2 1 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1080 -200 2 1 {name=RZ
 W=1.41
 L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -360 0 1 {name=MUP1
-W=60
-L=1
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 -360 0 0 {name=MUP2
-W=60
-L=1
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -300 2 1 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -240 0 0 {name=MTU
 W=15
 L=2
@@ -526,19 +526,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 1 {name=MUN3
-W=16
-L=1
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 100 0 0 {name=MUN1
 W=8
 L=1
@@ -565,6 +552,19 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 100 0 1 {name=MUN3
+W=16
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 100 0 0 {name=MUN4
 W=16
 L=1
@@ -578,10 +578,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2810 -240 0 0 {name=MTD
-W=20
-L=2
-nf=8
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -360 0 1 {name=MUP1
+W=60
+L=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -589,12 +589,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 -100 0 0 {name=MD2
-W=6
-L=0.8
-nf=1
+C {sky130_fd_pr/pfet_01v8.sym} 2340 -360 0 0 {name=MUP2
+W=60
+L=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -602,47 +602,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -100 0 1 {name=MD1
-W=6
-L=0.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 100 0 0 {name=MDN2
-W=8
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 100 0 1 {name=MDN1
-W=8
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3160 -240 0 0 {name=RM
+W=1.41
+L=35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 -130 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3340 -360 0 0 {name=MP
 W=200
 L=0.25
@@ -669,9 +637,22 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 -360 0 0 {name=MKP
-W=0.42
-L=20
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2810 -240 0 0 {name=MTD
+W=20
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -100 0 1 {name=MD1
+W=6
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -682,16 +663,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 3160 -240 0 0 {name=RM
-W=1.41
-L=35
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 -130 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 170 0 0 {name=MKN
-W=0.5
-L=20
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 -100 0 0 {name=MD2
+W=6
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -700,7 +674,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 100 0 1 {name=MDN1
+W=8
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 100 0 0 {name=MDN2
+W=8
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 240 100 0 0 {name=l1 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 750 -240 0 0 {name=l2 sig_type=std_logic lab=IB}

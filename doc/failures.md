@@ -201,3 +201,11 @@ second-order fit through both frequencies had poles in the right half-plane. Eac
 a slow section, a fast one and the fast one squared, through both frequencies within 2 %, with the
 least total amplitude among such fits, since larger sets cancel each other at the two
 frequencies and ring on a supply step.
+
+## Redrawn buffer sheet: the same devices in another order moved the mismatch
+The first redraw of nanrtd_buf's sheet netlisted the same devices and nets as before (netgen:
+circuits match uniquely), but in another order. ngspice draws each device's mismatch in netlist
+order, so every seed gave other buffers: make datasheet's worst ratio error over 90 samples
+went from 0.77 % (ss_cold sample 24) to 1.09 % (ss_cold sample 20), still under the row's 1.5 %.
+The sheet's devices now stand in their old order, and both redrawn sheets netlist byte for byte
+as before (apart from xschem's path comment).
