@@ -164,11 +164,17 @@ mirror's extracted layout and the other cells' schematics.
        the topology cannot be read.
      - minor
      - The generators and their tests are gone; the sheets are the edited sources, with each
-       size's reason beside its device. Their redraw with wires is still to come with the
-       datasheet (``signoff/pending``).
+       size's reason beside its device. Both sheets are now redrawn as schematics: signal flow
+       left to right, AVDD at the top and AGND at the bottom, pairs and mirrors drawn symmetric
+       with wires, and a small label on each internal net that benches probe by name.
      - The netlists that xschem made from the sheets were compared line for line with those made
-       before the generators went, and were equal. The netgen comparison of the redrawn sheets
-       waits for the redraw.
+       before the generators went, and were equal. After the redraw, netgen on the netlists of
+       commit 7b22a02's sheets against the redrawn ones (``netgen -batch lvs`` with the kit's
+       setup): nanrtd_buf 34 devices and 24 nets on each side, nanrtd_ref 48 devices and 35 nets
+       on each side (94 instances and 74 nets before netgen's series and parallel merging), both
+       "Circuits match uniquely". With the buffer's devices back in their old order, both
+       netlists are also equal byte for byte apart from xschem's path comment, so the mismatch
+       draws and every figure are unchanged (doc/failures.md).
    * - V5
      - CI took 26 to 30 min on 8 cores and about 144 CPU-minutes, and the layout and the mirror's
        configuration add more.

@@ -29,6 +29,8 @@ large swings.
  each buffer: LVT input pair → NMOS gain stage (CY) → class-AB stage (EAU→MP, EAD→MN), Cc+Rz OUT→X
 ```
 
+The datasheet is `doc/datasheet.md`; the real-number model is described in `doc/model.md`.
+
 ## Results
 
 The mirror array is drawn (`layout/nanrtd_mirror.tcl`, 53.8 x 266.0 um) and simulated from its
@@ -96,7 +98,9 @@ results and the reference's fix that they led to are in `doc/crossings.md`.
 
 ### Time
 
-The run of 3bfd214 took 17 min 44 s with 80 CPU-minutes, with other simulations sharing the machine. The bench times below are from the earlier run of e0c0777, before the model. That `.ci/run` took 13 min 11 s on 8 cores, with 71 CPU-minutes in all (user and system time of
+The run of 3bfd214 took 17 min 44 s with 80 CPU-minutes, with other simulations sharing the
+machine. The bench times below are from the earlier run of e0c0777, before the model. That
+`.ci/run` took 13 min 11 s on 8 cores, with 71 CPU-minutes in all (user and system time of
 the whole run). The three configurations run side by side, each with eight simulations at a time.
 Each bench's time below is the wall time of its runs, summed, from the file times in signoff's run
 folders; with up to 24 simulations on 8 cores these sums run above the CPU time.
@@ -168,6 +172,12 @@ ratio error against strip temperature at every code and corner from the model, o
     make model-test
     make sweep
 
+The datasheet's curves and schematic pictures in `doc/plots/`, from their own runs of the benches
+at the locked corners (about 5 minutes on 8 cores; rsvg-convert from Debian's librsvg2-bin draws
+the schematics), with the numbers read off them in `doc/records/datasheet_figures.txt`:
+
+    make datasheet
+
 `signoff` is a tool that the project needs and does not contain: it is installed on the machine
 (`signoff help`) and judges every figure against the locked limits in `signoff/nanrtd.limits.toml` and
 `signoff/nanrtd_mirror.limits.toml`.
@@ -182,7 +192,7 @@ that failed is listed in `signoff/pending`, with its figure or reason.
 | layout/ | the mirror's Magic script and the script that draws its picture |
 | spice/ | the top level, hand-written SPICE with estimated wire loads |
 | model/ | the real-number SystemVerilog model, one block a file, its benches, the generated parameter packages (params/) and the sweep script |
-| benches/ | ngspice decks, one a figure set; model.py and model/ the model bench and its block decks; lib/ holds the application fixture, the ADC load, the nodesets and the measurement scripts; blocks/ the block benches; crossings.toml the crossing corners, outside CI |
+| benches/ | ngspice decks, one a figure set; model.py and model/ the model bench and its block decks; records/ the benches outside CI and the datasheet's plotting script; lib/ holds the application fixture, the ADC load, the nodesets and the measurement scripts; blocks/ the block benches; crossings.toml the crossing corners, outside CI |
 | signoff/ | the three sign-off configurations (the channel, the drawn mirror, the slow low-passive hot crossing), the locked limits and the pending list |
 | tests/ | unit tests of the measurement scripts, the model bench, the model's Icarus bench (with planted model bugs), the generator and the stability bench's copy of the top, their cases and the planted faults |
 | doc/ | design review table, design failures, the crossings, the model, records and the plots |

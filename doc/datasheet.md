@@ -1,0 +1,222 @@
+# nanrtd — ratiometric front end for an on-die temperature strip
+
+nanrtd reads a res_high_po strip at a hot tile of an inference accelerator on SKY130. One PTAT
+current from a delta-VBE/R reference is mirrored into the strip (RS) and into an identical
+reference resistor beside the front end (RREF, equal to RS at 27 C). Two identical class-AB
+buffers present V(RS) and V(RREF) to the accelerator's shared telemetry ADC, which takes their
+ratio. The current, the sheet resistance and most of their drift cancel in that ratio, so the
+strip's temperature follows from RS/RREF and the res_high_po body's coefficients.
+
+Each buffer ends in a class-AB common-source pair driven in local feedback by two complementary
+error amplifiers, with keepers on both gates. Its closed-loop output impedance stays low to
+1 MHz and beyond, so supply ripple from the core logic and the ADC's kickback do not sit on the
+sample.
+
+## Applications
+
+- Hotspot telemetry: one strip per tile, read through force and sense lines by a shared ADC.
+- Any on-die resistive sensor of the same poly that a ratiometric ADC reads against a local twin.
+
+## Block diagram
+
+```
+                 VBP, VBC                      IS ──> STRIP_F ══ force line ══╗
+ ┌────────────┐ ─────────> ┌───────────────┐                                 RS  strip at the hot tile
+ │ nanrtd_ref │            │ nanrtd_mirror │                                 ║   (Tstrip), own return
+ │ dVBE/R PTAT│            │ 2 × (16 base  │   IR ──> RREF (local, same       ╨   line to AGND
+ │ + start-up │            │  + 8+4+2+1)   │           geometry as RS)
+ └────────────┘            └───────▲───────┘             │       STRIP_S ══ sense line ══╝
+   │ IBR   │ IBS              RANGE[3:0]                 │          │
+   │       └────────────────────────────────────┐        │          │
+   ▼                                            ▼        ▼          ▼
+ ┌──────────────────┐ <── V(RREF) ───────  ┌───────────────────┐ <── V(RS)
+ │ nanrtd_buf (ref) │ ──> OUT_R            │ nanrtd_buf (strip)│ ──> OUT_S      ──> ADC mux,
+ └──────────────────┘                      └───────────────────┘                    2 pF sampling C
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| AVDD | supply | analog supply, 1.62 to 1.98 V |
+| AGND | supply | analog ground; the strip's return line ends here on its own |
+| RANGE3..RANGE0 | in | static range code, 1.8 V CMOS; 16 base units plus the code in each output |
+| STRIP_F | out | force line to the strip's top |
+| STRIP_S | in | sense line from the strip's top to the strip buffer |
+| OUT_S | out | buffered strip voltage, to the ADC |
+| OUT_R | out | buffered reference voltage, to the ADC |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| AVDD | 1.62 | 1.8 | 1.98 | V |
+| die temperature | 0 | 27 | 105 | C |
+| strip temperature | 0 | | 110 | C |
+| range code | 0 | 8 | 15 | |
+| ADC load: switch resistance, sampling capacitance | | 500, 2 | | Ohm, pF |
+| strip: force and sense lines, return line | | 100, 5 | | Ohm |
+
+The strip is the cell nanrtd_rsense (three res_high_po segments of W 1.41 um, L 13.1 um) at the
+tile, on force and sense lines of about 1 mm of metal 2 and a return line of its own.
+
+## Electrical characteristics
+
+Over the three locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high passives) and
+ff_hot (ff, 1.98 V, 105 C, low passives), at code 8 and strip temperatures of 0 to 110 C unless
+stated. Typical is tt; a mismatch figure's typical is the median of its 30 seeds at tt, and its
+minimum and maximum cover the 30 seeds at each corner. Every figure is from `signoff run` on
+`signoff/nanrtd.toml` in the clean-clone CI run of commit 3bfd214 (25 December 2026), with the
+mirror simulated from its extracted layout (capacitance only) and the other blocks from their
+schematics with estimated wire loads, unless its source says otherwise.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| ratio error before trim | 25 mV of 100 kHz ripple on AVDD, mismatch | 0.034 | 0.29 | 0.77 | % | bench ratio |
+| ratio error after a one-point correction at 27 C | same | 0.022 | 0.043 | 0.079 | % | bench ratio |
+| ratio error in the whole channel, as sampled by the ADC | from power-up, ripple, no mismatch | 0.061 | 0.072 | 0.073 | % | bench channel |
+| PSRR, AVDD to OUT_S | 100 kHz, ADC switch closed | 48.8 | 52.0 | 53.9 | dB | bench psrr |
+| PSRR, AVDD to OUT_R | 100 kHz | 49.0 | 52.3 | 54.2 | dB | bench psrr |
+| PSRR, AVDD to OUT_S | 1 MHz | 46.5 | 47.5 | 52.0 | dB | bench psrr |
+| PSRR, AVDD to OUT_R | 1 MHz | 49.1 | 50.7 | 58.9 | dB | bench psrr |
+| kick recovery to 0.1 % on the sampling capacitor, OUT_S | discharged 2 pF connects | 124 | 157 | 182 | ns | bench kick |
+| kick recovery to 0.1 %, OUT_R | same | 116 | 146 | 175 | ns | bench kick |
+| output voltage, OUT_S and OUT_R | codes 7 to 9 | 0.303 | | 0.464 | V | bench range |
+| mirror INL, each output | codes 0 to 15, mismatch | 0.004 | 0.011 | 0.022 | LSB | bench inl |
+| mirror headroom | each code, strip at 110 C, 1.62 V | 0.433 | 0.640 | | V | bench headroom |
+| strip current | code 8, strip 27 C | 28.7 | 35.4 | 50.0 | uA | model, bench model |
+| supply current | code 15 | | 385 | | uA | bench idd, tt only |
+| buffer quiescent current | each buffer, mismatch | 41.7 | 70.6 | 115.6 | uA | bench ratio |
+| reference start-up to 1 % | 1 us and 1 ms ramps of AVDD | | 17.8 | 22.6 | us | bench startup |
+| phase margin, main loop | every code | 62.8 | 69.4 | 73.9 | deg | bench stab |
+| phase margin, local loops | every code, least of four | 64.9 | 65.2 | | deg | bench stab |
+| phase margin, reference loops | amplifier and VBP loops | 59.6 | 61.2 | | deg | bench stab |
+| output noise, OUT_S and OUT_R | .noise, 10 Hz to 1 GHz, switch closed | 395 | 458 | 579 | uV rms | bench curves, estimate |
+| sampled noise of the ADC's 2 pF, kT/C | 27 C | | 45.5 | | uV rms | computed |
+| model against transistors, OUT_S/OUT_R ratio | code 8, strip 0 to 110 C | | 0.0003 | 0.0021 | % | bench model |
+
+The strip current is the model's at each corner (`doc/model.md`); the transistors' strip current
+at code 8 and 27 C is 35.4 uA at tt in the model bench's own transistor run as well.
+
+### Ratio error in degrees
+
+The strip's own sensitivity, d(ln RS)/dT = R_BODY30 (TC1 + 2 TC2 (T - 30)) / RS(T), with the kit's
+TC1 = 5.14e-4/K and TC2 = 1.22e-6/K² about 30 C and the heads' share of the typical cell
+(663 Ohm of 9885 Ohm at 27 C, without temperature coefficient), is 0.0417 %/K at 0 C,
+0.0473 %/K at 27 C and 0.0633 %/K at 110 C. At the least of these, 0.0417 %/K:
+
+| | typ | max | unit |
+|---|---|---|---|
+| before trim | 6.9 | 18.4 | K |
+| after a one-point correction at 27 C | 1.0 | 1.9 | K |
+
+Typical is the median of 30 seeds at tt, the maximum the worst seed of 90 (ss_cold sample 24
+before trim, ss_cold sample 19 after).
+
+### Noise
+
+ngspice has no periodic noise analysis, so the output noise is an estimate: `.noise` at the
+operating point with the ADC switch closed, integrated from 10 Hz to 1 GHz (bench curves, make
+datasheet, nominal, `doc/records/datasheet_figures.txt`). At tt each output carries 458 uV rms:
+100 uV below 10 kHz, 139 uV from 10 kHz to 1 MHz and 426 uV above 1 MHz, where the buffers'
+loop gain has run out. The two outputs read nearly the same totals, which points to a common
+source such as the reference's current; how much of it the ratio cancels, with the outputs
+sampled in turn, was not analysed. Beside it, the ADC's own kT/C on 2 pF at 27 C is 45.5 uV rms.
+As a share of a 0.35 V sample the buffers' estimate is about 0.13 %, per sample, before any
+averaging by the ADC.
+
+## Typical characteristics
+
+The curves come from `make datasheet`, which runs the benches named in each plot's footer through
+`signoff sim` at the locked corners (transistors, the cells' schematics, the mirror extracted)
+and draws them with `benches/records/datasheet.py`; the numbers read off them are in
+`doc/records/datasheet_figures.txt`.
+
+Ratio error against strip temperature at code 8, nominal at tt and at the worst of 90 mismatch
+samples (ss_cold sample 24), before trim and after a one-point correction at 27 C. The curves
+leave out the supply-ripple term; the worst is picked with it.
+
+![ratio error](plots/ratio_error.png)
+
+Supply rejection from AVDD to each output with the ADC switch closed on it. Both rows (100 kHz and
+1 MHz) hold with 6 dB or more in hand; above 2 MHz the rejection falls, to about 2 dB between
+30 and 60 MHz, where the buffers' loop gain is spent. No row covers that band.
+
+![PSRR](plots/psrr.png)
+
+Closed-loop output impedance in the application, ADC switch closed, the 2 pF and the wires
+included: about 3 mOhm at 10 kHz, 3 Ohm at 1 MHz at tt (1.3 to 6.1 Ohm over the corners), and near
+1 kOhm from 10 to 60 MHz.
+
+![output impedance](plots/zout.png)
+
+Kick: the discharged 2 pF connects through the ADC switch, and the sampled voltage recovers to
+within 0.1 % in 124 to 182 ns against the 400 ns row.
+
+![kick](plots/kick.png)
+
+Main loop gain and phase at tt, at its least margin over the codes, outputs and switch states
+(reference buffer, code 12, switch open): 69.4 degrees at 2.25 MHz.
+
+![main loop](plots/loop.png)
+
+Ratio error over strip temperature at every code and corner, from the real-number model
+(`make sweep`, nominal, without ripple):
+
+![ratio error from the model](plots/ratio_sweep.png)
+
+## Model
+
+`model/nanrtd.sv` is a real-number SystemVerilog model for the chip's simulations in Icarus
+Verilog, block by block, with its parameters from block simulations at each corner; it agrees
+with the transistors on the OUT_S/OUT_R ratio within 0.0021 % (bench model, at ff_hot). Its
+equations, parameters and use are in `doc/model.md`.
+
+## Blocks
+
+Each cell is an xschem schematic (`xschem/`), simulated as drawn; the pictures are made by
+`make schematics` (part of `make datasheet`). The reason for each size stands beside its device.
+
+The buffer: an LVT input pair into an NMOS gain stage, zero-nulled Miller compensation (Cc and Rz
+from OUT to X), and the class-AB output pair MP and MN, each driven by its own error amplifier
+(EAU high-gain, EAD current-mode so that the quiescent current is set by a mirror ratio), with
+keepers on both gates.
+
+![nanrtd_buf](plots/sch_nanrtd_buf.png)
+
+The reference: a delta-VBE/R core on pnp_05v5 (Q1 against eight Q2, R1 of three res_high_po
+segments like the strip), a cascoded PMOS core closed by an NMOS-input amplifier, a static
+start-up, the replica unit whose follower sets the mirror's VBP, the cascode bias VBC, and the
+buffers' bias currents.
+
+![nanrtd_ref](plots/sch_nanrtd_ref.png)
+
+The mirror array, typed out by `xschem/gen_mirror.py` (a regular array): two outputs of 16 base
+units each plus the binary trim, on W 4 L 15 pfet_01v8 units with LVT cascodes, and dummies.
+
+![nanrtd_mirror](plots/sch_nanrtd_mirror.png)
+
+The strip and RREF cell: three res_high_po segments of W 1.41 um, L 13.1 um.
+
+![nanrtd_rsense](plots/sch_nanrtd_rsense.png)
+
+## Layout
+
+The mirror array is drawn in Magic (`layout/nanrtd_mirror.tcl`, 53.8 x 266.0 um): a 10 x 10
+array of W 4 L 15 units in common centroid, the strip's and reference's units interleaved, the
+two least significant units symmetric about the centre, a ring of dummies, cascodes in rows under
+the array and gate lines in the middle. It passes KLayout's and Magic's DRC with no marker and
+LVS against its schematic (236 devices), and every bench simulates its extraction.
+
+![mirror layout](plots/mirror_layout.png)
+
+The reference, the buffers, RREF and the top are not drawn in this release.
+
+## Not covered
+
+- No periodic noise analysis: the output noise is an estimate from `.noise` at the operating
+  point, and the ADC's kT/C is computed.
+- Supply rejection and output impedance above 2 MHz are shown but judged by no row.
+- The mismatch rows run 30 fixed seeds at each corner; the crossings of the ranges beyond the
+  three corners are in `doc/crossings.md`.
+- An on-chip range search is later work; RANGE is static.
