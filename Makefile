@@ -82,7 +82,7 @@ model-params: netlist layout
 # the self-checking bench at typical (the unit tests run it too)
 model-test:
 	@mkdir -p build/model
-	iverilog -g2012 -o build/model/tb.vvp model/params/nanrtd_params_tt.sv $(MODEL_SOURCES) model/nanrtd_tb.sv
+	iverilog -g2012 -o build/model/tb.vvp model/params/nanrtd_params_tt.sv $(MODEL_SOURCES) model/nanrtd_tile.sv model/nanrtd_tb.sv
 	vvp -n build/model/tb.vvp
 
 # ratio error over strip temperature at every code and corner, from the model, outside CI

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model"
-SOURCES = ["nanrtd_section.sv", "nanrtd_rsense.sv", "nanrtd_ref.sv", "nanrtd_mirror.sv", "nanrtd_buf.sv", "nanrtd.sv"]
+SOURCES = ["nanrtd_section.sv", "nanrtd_rsense.sv", "nanrtd_tile.sv", "nanrtd_ref.sv", "nanrtd_mirror.sv", "nanrtd_buf.sv", "nanrtd.sv"]
 
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 KELVIN = 273.15

@@ -7,7 +7,6 @@
 module nanrtd_agree_tb;
   import nanrtd_params::*;
 
-  localparam real RETURN_LINE = 5.0;  // strip's return to AGND, Ohm
   localparam real BOLTZMANN_OVER_Q = 8.617333262e-5;
 
   reg  [63:0] avdd = 64'h0, agnd = 64'h0, tstrip = 64'h0;
@@ -19,11 +18,9 @@ module nanrtd_agree_tb;
       .STRIP_F(strip_f), .STRIP_S(strip_s), .OUT_S(out_s), .OUT_R(out_r)
   );
 
-  // STRIP AT THE TILE
-  nanrtd_rsense strip (
-      .I(strip_f), .TEMP(tstrip), .V(strip_v)
+  nanrtd_tile tile (
+      .I(strip_f), .TEMP(tstrip), .SENSE(strip_s), .V(strip_v)
   );
-  assign strip_s = $realtobits($bitstoreal(strip_v) + $bitstoreal(strip_f) * RETURN_LINE);
 
   real r1, law, istrip, temp;
   integer n;

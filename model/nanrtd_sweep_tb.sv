@@ -7,7 +7,6 @@
 module nanrtd_sweep_tb;
   import nanrtd_params::*;
 
-  localparam real RETURN_LINE = 5.0;  // Ohm
 
   reg [63:0] avdd = 64'h0, agnd = 64'h0, tstrip = 64'h0;
   logic [3:0] range = 4'b0000;
@@ -19,10 +18,9 @@ module nanrtd_sweep_tb;
       .STRIP_F(strip_f), .STRIP_S(strip_s), .OUT_S(out_s), .OUT_R(out_r)
   );
 
-  nanrtd_rsense strip (
-      .I(strip_f), .TEMP(tstrip), .V(strip_v)
+  nanrtd_tile tile (
+      .I(strip_f), .TEMP(tstrip), .SENSE(strip_s), .V(strip_v)
   );
-  assign strip_s = $realtobits($bitstoreal(strip_v) + $bitstoreal(strip_f) * RETURN_LINE);
 
   real rs, rref, error;
   integer code, temp;

@@ -25,11 +25,9 @@ module nanrtd_tb;
       .STRIP_F(strip_f), .STRIP_S(strip_s), .OUT_S(out_s), .OUT_R(out_r)
   );
 
-  // STRIP AT THE TILE
-  nanrtd_rsense strip (
-      .I(strip_f), .TEMP(tstrip), .V(strip_v)
+  nanrtd_tile tile (
+      .I(strip_f), .TEMP(tstrip), .SENSE(strip_s), .V(strip_v)
   );
-  assign strip_s = $realtobits($bitstoreal(strip_v) + $bitstoreal(strip_f) * RETURN_LINE);
 
   // no output is ever unknown, from time 0
   always @(strip_f or out_s or out_r)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
-SOURCES = ["nanrtd_section.sv", "nanrtd_rsense.sv", "nanrtd_ref.sv", "nanrtd_mirror.sv", "nanrtd_buf.sv", "nanrtd.sv", "nanrtd_sweep_tb.sv"]
+SOURCES = ["nanrtd_section.sv", "nanrtd_rsense.sv", "nanrtd_tile.sv", "nanrtd_ref.sv", "nanrtd_mirror.sv", "nanrtd_buf.sv", "nanrtd.sv", "nanrtd_sweep_tb.sv"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CODES = range(16)
 STRIPS = range(111)

@@ -40,12 +40,12 @@ estimated wire loads on the nets between blocks. Every row of the channel's conf
 the extracted mirror, although signoff's status column says "on the schematic" for a
 configuration of kind models.
 
-The tables are the `spec/table.md` files that `.ci/run` wrote on a clean clone of commit 3bfd214
+The tables are the `spec/table.md` files that `.ci/run` wrote on a clean clone of commit 85d55f8
 on 25 December 2026, copied as written. All three configurations gave SIGNOFF PASS, and the
 channel's three planted faults were caught (a reversed range bus, a failed operating point, and an
 emitter of the reference's Q2 array left open, which moves the model's strip current past the
 project's strip_current_law row). The model rows come from the real-number model with parameters
-from block simulations at the same corner (`doc/model.md`).
+from block simulations at the same corner (`doc/model.md`). `signoff/pending` is empty.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ from block simulations at the same corner (`doc/model.md`).
 | the model's strip-to-reference output ratio against the transistors', same corner | at most 0.3 | 0.002073 | % | ff_hot | 0.0001353 | 0.002073 | met on the schematic |
 | class-AB quiescent current of each buffer at every strip temperature, worst of 30 mismatch seeds | at least 20, at most 200 | 41.711 | uA | ss_cold sample 28 | 41.711 | 115.58 | met on the schematic |
 | least VDS - VDSAT of the devices that carry current, less the listed ones, code 8, 1.62 V, 0 and 105 C | at least 50 | 82.33 | mV | ss_cold temp=105 vdd=1.62 | 82.33 | 115.8 | met on the schematic |
-| the model's strip current at code 8 against its design law, 24 units of 4/15 of VT ln 8 / R1 at the die's temperature; the ratio cancels a slip here, and no locked row sees one under 15 % | at least -4, at most 4 | 2.4174 | % | ff_hot | 1.0735 | 2.4174 | met on the schematic |
+| the model's strip current at code 8 against its design law, 24 units of 4/15 of VT ln 8 / R1 at the die's temperature; the ratio cancels a slip here, and one of 15 % keeps both outputs inside the range rows | at least -4, at most 4 | 2.4174 | % | ff_hot | 1.0735 | 2.4174 | met on the schematic |
 
 The drawn mirror alone (`signoff/nanrtd_mirror.toml`, kind analog) gave SIGNOFF PASS: zero DRC
 markers in KLayout's deck and in Magic's full rules, an LVS match of its 236 devices, and INL on
@@ -98,26 +98,26 @@ results and the reference's fix that they led to are in `doc/crossings.md`.
 
 ### Time
 
-The run of 3bfd214 took 17 min 44 s with 80 CPU-minutes, with other simulations sharing the
-machine. The bench times below are from the earlier run of e0c0777, before the model. That
-`.ci/run` took 13 min 11 s on 8 cores, with 71 CPU-minutes in all (user and system time of
+That `.ci/run` took 15 min 27 s on 8 cores, with 75 CPU-minutes in all (user and system time of
 the whole run). The three configurations run side by side, each with eight simulations at a time.
 Each bench's time below is the wall time of its runs, summed, from the file times in signoff's run
 folders; with up to 24 simulations on 8 cores these sums run above the CPU time.
 
 | configuration | bench | runs | summed time (min) | longest run (min) |
 |---|---|---|---|---|
-| nanrtd | inl | 90 | 20.4 | 0.26 |
-| nanrtd | ratio | 90 | 12.7 | 0.22 |
-| nanrtd | stab | 3 | 7.3 | 2.70 |
-| nanrtd | channel | 3 | 6.8 | 2.32 |
-| nanrtd | kick | 3 | 5.1 | 1.72 |
-| nanrtd | headroom | 3 | 5.1 | 1.77 |
-| nanrtd | startup | 3 | 4.2 | 1.42 |
-| nanrtd | range, psrr, idd, margins | 11 | 1.3 | 0.23 |
-| nanrtd | fault failed_op (ratio) | 90 | 13.8 | 0.21 |
-| nanrtd | fault range_bits_reversed (range) | 3 | 0.7 | 0.23 |
-| nanrtd_mirror | inl, extracted | 90 | 6.3 | 0.13 |
+| nanrtd | inl | 90 | 18.4 | 0.25 |
+| nanrtd | ratio | 90 | 12.2 | 0.23 |
+| nanrtd | stab | 3 | 7.0 | 2.55 |
+| nanrtd | channel | 3 | 6.0 | 2.01 |
+| nanrtd | kick | 3 | 4.9 | 1.66 |
+| nanrtd | headroom | 3 | 3.9 | 1.39 |
+| nanrtd | startup | 3 | 3.4 | 1.18 |
+| nanrtd | model (block decks, channel, Icarus) | 3 | 1.8 | 0.68 |
+| nanrtd | range, psrr, idd, margins | 11 | 0.9 | 0.21 |
+| nanrtd | fault failed_op (ratio) | 90 | 13.3 | 0.20 |
+| nanrtd | fault q2h_emitter_open (model) | 3 | 1.9 | 0.73 |
+| nanrtd | fault range_bits_reversed (range) | 3 | 0.6 | 0.19 |
+| nanrtd_mirror | inl, extracted | 90 | 6.2 | 0.13 |
 | nanrtd_mirror | drc, lvs, pex, fault | | 0.3 | |
 | nanrtd_crossings | margins | 1 | 0.1 | 0.1 |
 

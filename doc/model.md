@@ -17,9 +17,9 @@ simulations at each corner. The committed packages in `model/params/` are genera
 | STRIP_S | in | voltage sensed at the strip's top, V |
 | OUT_S, OUT_R | out | buffered strip and reference voltages, V |
 
-The strip is the application's: a testbench instantiates `nanrtd_rsense` with the strip's
-temperature on its TEMP input and returns its voltage, plus the return line's drop, on STRIP_S
-(`model/nanrtd_agree_tb.sv` does so with the 5 Ohm line of `benches/lib/harness.spice`).
+The strip is the application's: `model/nanrtd_tile.sv` is the nanrtd_rsense cell at the strip's
+temperature over the 5 Ohm return line of `benches/lib/harness.spice`, which takes STRIP_F and
+returns STRIP_S. The model's benches use it.
 
 ## Blocks
 
