@@ -125,6 +125,14 @@ Every operating point starts from nodesets taken at ss_cold (`make nodesets`), f
 takes about 30 Newton iterations at every corner instead of about 1,000: this took the stability
 bench from 17 to 24 CPU-minutes a corner to under 3.
 
+### Release
+
+`signoff run --release` on each configuration, in the checkout at commit 74f905e with the locked
+limits beside it (25 December 2026), ended SIGNOFF PASS three times: nanrtd (lock; spec, 24 of 24
+rows; faults, 3 of 3), nanrtd_mirror (lock, DRC, LVS, extraction, spec, faults) and
+nanrtd_crossings (lock, spec). Nothing is pending. `.ci/run` on a clean clone of the same commit
+passed with the same tables as above, in 25 min 41 s while those release runs shared the machine.
+
 ## Ports
 
 | port | direction | function |
