@@ -18,28 +18,31 @@ T {Miller loop crossover} 1552 145 0 0 0.2 0.2 {}
 T {main loop f_u about 2 MHz} 1100 -400 0 0 0.2 0.2 {}
 T {main loop zero} 1100 -160 0 0 0.2 0.2 {}
 T {tied to X outside} 1100 -130 0 0 0.2 0.2 {}
-T {EAU tail, 6 units} 2082 -205 0 0 0.2 0.2 {}
+T {EAU tail, 10 units: slews MP's gate in the kick} 2082 -205 0 0 0.2 0.2 {}
 T {EAU pair, well on tail} 2000 -60 0 0 0.2 0.2 {}
 T {2 x MUN1} 1768 142 0 1 0.2 0.2 {}
 T {2 x MUN1} 2372 142 0 0 0.2 0.2 {}
 T {same type as MP} 1768 -435 0 1 0.2 0.2 {}
 T {same type as MP} 2372 -435 0 0 0.2 0.2 {}
-T {EAD tail, 8 units} 2842 -205 0 0 0.2 0.2 {}
+T {EAD tail, 12 units} 2842 -205 0 0 0.2 0.2 {}
 T {EAD pair, small} 2780 -60 0 0 0.2 0.2 {}
 T {MN mirror diode} 2968 142 0 1 0.2 0.2 {}
 T {balances pair VDS} 2692 142 0 0 0.2 0.2 {}
 T {pull-up} 3372 -435 0 0 0.2 0.2 {}
-T {12 x MDN1 sets I_Q} 3372 142 0 0 0.2 0.2 {}
+T {8 x MDN1 sets I_Q} 3372 142 0 0 0.2 0.2 {}
 T {MP gate keeper, about 30 nA} 2512 -435 0 0 0.2 0.2 {}
 T {MN gate keeper, about 30 nA} 3152 200 0 0 0.2 0.2 {}
-T {zero near output pole} 3180 -280 0 0 0.2 0.2 {}
-T {up loop crossover} 3180 -170 0 0 0.2 0.2 {}
+T {3 kOhm: zero at 2.6 MHz, gate held to AVDD above it} 3180 -280 0 0 0.2 0.2 {}
+T {20 pF to AVDD, not OUT: MP's VSG stays still above the loops} 3180 -170 0 0 0.2 0.2 {}
 T {BIAS} -160 -540 0 0 0.4 0.4 {}
 T {INPUT STAGE} 600 -540 0 0 0.4 0.4 {}
 T {GAIN STAGE} 1100 -540 0 0 0.4 0.4 {}
 T {EAU} 1760 -540 0 0 0.4 0.4 {}
 T {EAD} 2640 -540 0 0 0.4 0.4 {}
 T {OUTPUT} 3160 -540 0 0 0.4 0.4 {}
+T {INP FILTER} 1040 40 0 0 0.3 0.3 {}
+T {1.1 kOhm and 3.2 pF: the sense line's AVDD ripple stays off the pair} 1040 190 0 0 0.2 0.2 {}
+T {3.2 pF: lowers the class-AB loops' crossover with the ADC switch open} 3500 -20 0 0 0.2 0.2 {}
 N -300 240 340 240 {lab=AGND}
 N 340 100 345 100 {lab=AGND}
 N 340 130 340 140 {lab=AGND}
@@ -219,11 +222,11 @@ N 340 -330 340 40 {lab=nb}
 N 340 40 280 40 {lab=nb}
 N 340 40 340 70 {lab=nb}
 N 1080 -330 1080 -360 {lab=OUT}
-N 3160 -100 3160 -40 {lab=OUT}
-N 3160 -40 3360 -40 {lab=OUT}
 N 3360 -330 3360 -100 {lab=OUT}
 N 3360 -100 3360 -40 {lab=OUT}
-N 3360 -100 3560 -100 {lab=OUT}
+N 3360 -100 3480 -100 {lab=OUT}
+N 3480 -100 3560 -100 {lab=OUT}
+N 3480 -100 3480 -70 {lab=OUT}
 N 3360 -40 3360 70 {lab=OUT}
 N 1780 -330 1780 -300 {lab=pd}
 N 1780 -300 1780 70 {lab=pd}
@@ -488,9 +491,9 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -300 2 1 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -240 0 0 {name=MTU
-W=15
+W=25
 L=2
-nf=6
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -606,11 +609,11 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3160 -240 0 0 {name=RM
 W=1.41
-L=35
+L=12
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 -130 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 -130 0 0 {name=CM model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3340 -360 0 0 {name=MP
 W=200
 L=0.25
@@ -638,9 +641,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2810 -240 0 0 {name=MTD
-W=20
+W=30
 L=2
-nf=8
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -651,8 +654,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -100 0 1 {name=MD1
-W=6
-L=0.8
+W=9
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -664,8 +667,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 -100 0 0 {name=MD2
-W=6
-L=0.8
+W=9
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -677,9 +680,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 100 0 1 {name=MDN1
-W=8
+W=12
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -690,9 +693,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 100 0 0 {name=MDN2
-W=8
+W=12
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -706,7 +709,7 @@ C {lab_pin.sym} 240 100 0 0 {name=l1 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 750 -240 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {lab_wire.sym} 720 -170 0 0 {name=l3 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 600 -100 0 0 {name=l4 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 980 -100 0 1 {name=l5 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 980 -100 0 1 {name=l5 sig_type=std_logic lab=inpf}
 C {lab_wire.sym} 690 20 0 0 {name=l6 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1320 -360 0 0 {name=l7 sig_type=std_logic lab=IB}
 C {lab_wire.sym} 1240 0 0 0 {name=l8 sig_type=std_logic lab=X}
@@ -732,3 +735,18 @@ C {lab_pin.sym} 2460 -360 0 0 {name=l27 sig_type=std_logic lab=IB}
 C {lab_wire.sym} 3160 -185 0 0 {name=l28 sig_type=std_logic lab=zm}
 C {lab_pin.sym} 3120 -240 0 0 {name=l29 sig_type=std_logic lab=AGND}
 C {lab_pin.sym} 3100 170 0 0 {name=l30 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 3160 -100 0 0 {name=l31 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 -40 0 0 {name=CO model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3480 -10 0 0 {name=l32 sig_type=std_logic lab=AGND}
+C {sky130_fd_pr/res_high_po.sym} 1100 130 0 0 {name=RF
+W=1.41
+L=3.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1100 100 0 0 {name=l33 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1100 160 0 0 {name=l34 sig_type=std_logic lab=inpf}
+C {lab_pin.sym} 1080 130 0 0 {name=l35 sig_type=std_logic lab=AGND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 130 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 100 0 1 {name=l36 sig_type=std_logic lab=inpf}
+C {lab_pin.sym} 1200 160 0 1 {name=l37 sig_type=std_logic lab=AGND}
