@@ -1,4 +1,4 @@
-nanrtd supply rejection from AVDD to each output, ADC switch closed on that output
+nanrtd supply rejection from AVDD to each output, ADC switch closed on that output: two single points and a sweep to 1 GHz
 .include lib/harness.spice
 .include lib/supply.spice
 .include lib/nodeset_top.spice
@@ -27,6 +27,8 @@ ac lin 1 1meg 1meg
 let h_re = real(v(out_s))
 let h_im = imag(v(out_s))
 echo "rec psrr strip 1m $&h_re $&h_im"
+ac dec 20 10k 1g
+wrdata psrr_strip.dat v(out_s)
 
 * OUT_R sampled
 alter vsels dc = 0
@@ -42,5 +44,7 @@ ac lin 1 1meg 1meg
 let h_re = real(v(out_r))
 let h_im = imag(v(out_r))
 echo "rec psrr ref 1m $&h_re $&h_im"
+ac dec 20 10k 1g
+wrdata psrr_ref.dat v(out_r)
 .endc
 .end

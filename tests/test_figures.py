@@ -1,3 +1,4 @@
+import cmath
 import math
 import subprocess
 import sys
@@ -141,19 +142,135 @@ def test_unknown_bench_fails(tmp_path):
 
 # PSRR
 
-def test_psrr_known_gain():
-    text = "\n".join(["rec psrr strip 100k 0.006 0.008", "rec psrr strip 1m 0.03 0.04",
-                      "rec psrr ref 100k 0.001 0", "rec psrr ref 1m 0 -0.1"])
-    values, _ = figures.psrr(text, ".")
+PSRR_POINTS = "\n".join(["rec psrr strip 100k 0.006 0.008", "rec psrr strip 1m 0.03 0.04",
+                         "rec psrr ref 100k 0.001 0", "rec psrr ref 1m 0 -0.1"]) + "\n"
+PSRR_GUARDS = "rec guard 3.5e-05 8.0e-05 9.0e-05 0.266\nrec dc_state 1e-6\n"
+
+
+def write_response(path, rejection_db, start=1e4, stop=1e9, per_decade=20):
+    """wrdata's file of a made-up response to 1 V on AVDD that rejects rejection_db(f) dB; its phase turns
+    with frequency, so that both parts count."""
+    count = round(per_decade * math.log10(stop / start))
+    lines = []
+    for n in range(count + 1):
+        f = start * 10 ** (n / per_decade)
+        h = cmath.rect(10 ** (-rejection_db(f) / 20), 0.3 + 2 * math.pi * f * 2e-9)
+        lines.append(f" {f:.10e}  {h.real:.10e}  {h.imag:.10e} \n")
+    path.write_text("".join(lines))
+
+
+def bowl(least, at_hz, slope=10.0):
+    """Rejection in dB with its least value at at_hz, rising as slope times the square of decades off it."""
+    return lambda f: least + slope * (math.log10(f / at_hz)) ** 2
+
+
+def dips(early, late):
+    """40 dB less two dips, at 100 kHz down to early dB and at 100 MHz down to late dB."""
+    return lambda f: (40 - (40 - early) * math.exp(-((math.log10(f) - 5) / 0.3) ** 2)
+                      - (40 - late) * math.exp(-((math.log10(f) - 8) / 0.3) ** 2))
+
+
+def psrr_case(folder, strip=bowl(3.0, 10 ** 7.6), ref=bowl(12.0, 1e5, 5.0), **sweep):
+    write_response(folder / "psrr_strip.dat", strip, **sweep)
+    write_response(folder / "psrr_ref.dat", ref, **sweep)
+    return PSRR_GUARDS + PSRR_POINTS
+
+
+def test_psrr_known_gain(tmp_path):
+    values, _, _ = figures.psrr(psrr_case(tmp_path), tmp_path)
     assert values["strip_100k_db"] == pytest.approx(40.0)
     assert values["strip_1m_db"] == pytest.approx(20 * math.log10(20))
     assert values["ref_100k_db"] == pytest.approx(60.0)
     assert values["ref_1m_db"] == pytest.approx(20.0)
 
 
-def test_psrr_missing_output_fails():
+def test_psrr_known_floor_and_10mhz(tmp_path):
+    values, _, notes = figures.psrr(psrr_case(tmp_path), tmp_path)
+    # strip: least 3 dB at 10^7.6 Hz, 3 + 10 x 0.6^2 dB at 10 MHz; ref: least 12 dB at 100 kHz, 12 + 5 x 2^2 at 10 MHz
+    assert values["strip_floor_db"] == pytest.approx(3.0, abs=1e-6)
+    assert values["strip_10m_db"] == pytest.approx(6.6, abs=1e-6)
+    assert values["ref_floor_db"] == pytest.approx(12.0, abs=1e-6)
+    assert values["ref_10m_db"] == pytest.approx(32.0, abs=1e-6)
+    assert notes["strip_floor_hz"] == pytest.approx(10 ** 7.6, rel=1e-6)
+    assert notes["ref_floor_hz"] == pytest.approx(1e5, rel=1e-6)
+
+
+def test_psrr_10mhz_between_points(tmp_path):
+    # 17 points a decade from 9 kHz: 10 MHz falls between two points; rejection 20 dB + 10 dB a decade from 10 kHz
+    text = psrr_case(tmp_path, strip=lambda f: 20 + 10 * math.log10(f / 1e4), ref=lambda f: 20 + 10 * math.log10(f / 1e4),
+                     start=9e3, stop=1.1e9, per_decade=17)
+    values, _, notes = figures.psrr(text, tmp_path)
+    assert values["strip_10m_db"] == pytest.approx(50.0, abs=1e-6)
+    assert values["ref_10m_db"] == pytest.approx(50.0, abs=1e-6)
+    assert values["strip_floor_db"] == pytest.approx(20 + 10 * math.log10(0.9), abs=1e-6)
+    assert notes["strip_floor_hz"] == pytest.approx(9e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("strip, ref, floor_s, floor_r", [
+    ((5.0, 15.0), (25.0, 12.0), (5.0, 1e5), (12.0, 1e8)),  # strip worse, its dip early; ref's late
+    ((25.0, 12.0), (5.0, 15.0), (12.0, 1e8), (5.0, 1e5)),  # ref worse, its dip early; strip's late
+])
+def test_psrr_least_of_two_dips_either_order(tmp_path, strip, ref, floor_s, floor_r):
+    values, _, notes = figures.psrr(psrr_case(tmp_path, dips(*strip), dips(*ref)), tmp_path)
+    assert values["strip_floor_db"] == pytest.approx(floor_s[0], abs=1e-6)
+    assert notes["strip_floor_hz"] == pytest.approx(floor_s[1], rel=1e-6)
+    assert values["ref_floor_db"] == pytest.approx(floor_r[0], abs=1e-6)
+    assert notes["ref_floor_hz"] == pytest.approx(floor_r[1], rel=1e-6)
+
+
+def test_psrr_prints_floor_frequency_as_a_note(tmp_path):
+    out = figures.lines("psrr", psrr_case(tmp_path), tmp_path)
+    assert "* strip_floor_hz = 39810717.1" in out
+    assert "strip_floor_db = 3" in out
+
+
+def test_psrr_guard_fails_sweep_figures(tmp_path):
+    (tmp_path / "run.log").write_text("guard: an output is out of its window\n" + psrr_case(tmp_path))
+    code, values = run(tmp_path, "psrr")
+    assert code == 0
+    assert values["strip_floor_db"] == pytest.approx([figures.LOW - 3.0], rel=1e-9)
+    assert values["ref_10m_db"] == pytest.approx([figures.LOW - 32.0], rel=1e-9)
+
+
+def test_psrr_missing_output_fails(tmp_path):
+    text = psrr_case(tmp_path).replace("rec psrr ref 1m 0 -0.1\n", "")
     with pytest.raises(figures.BenchError):
-        figures.psrr("rec psrr strip 100k 0.01 0\nrec psrr strip 1m 0.01 0\n", ".")
+        figures.psrr(text, tmp_path)
+
+
+@pytest.mark.parametrize("output", ["strip", "ref"])
+def test_psrr_missing_sweep_fails(tmp_path, output):
+    text = psrr_case(tmp_path)
+    (tmp_path / f"psrr_{output}.dat").unlink()
+    with pytest.raises(figures.BenchError):
+        figures.psrr(text, tmp_path)
+    (tmp_path / "run.log").write_text(text)
+    code, values = run(tmp_path, "psrr")
+    assert code != 0
+    assert not values
+
+
+@pytest.mark.parametrize("garble", ["number", "field", "empty"])
+def test_psrr_garbled_sweep_fails(tmp_path, garble):
+    text = psrr_case(tmp_path)
+    path = tmp_path / "psrr_ref.dat"
+    rows = path.read_text().split("\n")
+    if garble == "number":
+        rows[40] = rows[40].replace("e-0", "e-O", 1)
+    elif garble == "field":
+        rows[40] = " ".join(rows[40].split()[:2])
+    else:
+        rows = []
+    path.write_text("\n".join(rows))
+    with pytest.raises(figures.BenchError):
+        figures.psrr(text, tmp_path)
+
+
+@pytest.mark.parametrize("sweep", [{"stop": 5e8}, {"start": 2e4}, {"per_decade": 5}])
+def test_psrr_short_or_coarse_sweep_fails(tmp_path, sweep):
+    text = psrr_case(tmp_path, **sweep)
+    with pytest.raises(figures.BenchError):
+        figures.psrr(text, tmp_path)
 
 
 # KICK

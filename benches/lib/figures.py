@@ -57,6 +57,24 @@ def table(path, columns):
     return x, [[row[2 * n + 1] for row in rows] for n in range(columns)]
 
 
+def response(path):
+    """wrdata's file of one complex vector (f, re, im a line): (frequencies, complex values)."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: missing")
+    freqs, values = [], []
+    for number, line in enumerate(Path(path).read_text(errors="replace").split("\n"), 1):
+        if not line.strip():
+            continue
+        f, re, im = numbers(line.split(), 3, f"{Path(path).name}:{number}")
+        if f <= 0 or (freqs and f <= freqs[-1]):
+            raise BenchError(f"{Path(path).name}:{number}: the frequency does not rise")
+        freqs.append(f)
+        values.append(complex(re, im))
+    if len(freqs) < 3:
+        raise BenchError(f"{path}: {len(freqs)} points, too few for a sweep")
+    return freqs, values
+
+
 def at(x, y, point):
     """y at x = point, linearly between samples."""
     if not x[0] <= point <= x[-1]:
@@ -117,21 +135,46 @@ def ratio(text, folder):
     return figures, {"iq_ua": iq}
 
 
+# the span of each output's supply sweep and its coarsest step (10 points a decade), so that a dip is not missed
+PSRR_SPAN = (1e4, 1e9)
+PSRR_STEP = 10 ** 0.1
+
+
+def rejection(gain, what):
+    """PSRR in dB, positive = rejection, of a response to 1 V on AVDD."""
+    if gain <= 0:
+        raise BenchError(f"{what}: no response")
+    return -20 * math.log10(gain)
+
+
 def psrr(text, folder):
-    figures = {}
+    """Rejection from AVDD to each output: at 100 kHz and 1 MHz from single points ('rec psrr OUTPUT
+    FREQUENCY re im'), and from each output's sweep (psrr_OUTPUT.dat, 10 kHz to 1 GHz) its least value
+    and its value at 10 MHz, between points in dB against log frequency. The least value's frequency is
+    a note."""
+    figures, notes = {}, {}
     for fields in records(text, "psrr"):
         if len(fields) != 4:
             raise BenchError(f"rec psrr: {' '.join(fields)}")
         output, frequency = fields[0], fields[1]
         re, im = numbers(fields[2:], 2, "rec psrr")
-        gain = abs(complex(re, im))
-        if gain <= 0:
-            raise BenchError(f"rec psrr: no response at {output} {frequency}")
-        figures[f"{output}_{frequency}_db"] = -20 * math.log10(gain)
+        figures[f"{output}_{frequency}_db"] = rejection(abs(complex(re, im)), f"rec psrr {output} {frequency}")
     wanted = {f"{output}_{frequency}_db" for output in ("strip", "ref") for frequency in ("100k", "1m")}
     if set(figures) != wanted:
         raise BenchError(f"psrr records give {sorted(figures)}, not {sorted(wanted)}")
-    return figures, {}
+    for output in ("strip", "ref"):
+        path = Path(folder) / f"psrr_{output}.dat"
+        freqs, values = response(path)
+        if freqs[0] > PSRR_SPAN[0] * (1 + 1e-6) or freqs[-1] < PSRR_SPAN[1] * (1 - 1e-6):
+            raise BenchError(f"{path.name}: the sweep runs {freqs[0]:g} to {freqs[-1]:g} Hz, not 10 kHz to 1 GHz")
+        if max(later / earlier for earlier, later in zip(freqs, freqs[1:])) > PSRR_STEP * (1 + 1e-6):
+            raise BenchError(f"{path.name}: fewer than 10 points a decade")
+        db = [rejection(abs(value), f"{path.name} at {f:g} Hz") for f, value in zip(freqs, values)]
+        least = min(range(len(db)), key=db.__getitem__)
+        figures[f"{output}_floor_db"] = db[least]
+        figures[f"{output}_10m_db"] = at([math.log10(f) for f in freqs], db, 7.0)
+        notes[f"{output}_floor_hz"] = freqs[least]
+    return figures, {}, notes
 
 
 def kick(text, folder):
@@ -289,7 +332,8 @@ BENCHES = {"ratio": ratio, "psrr": psrr, "kick": kick, "range": range_, "inl": i
            "idd": idd, "startup": startup, "channel": channel, "step": step}
 # What a figure gets when a guard trips: the side on which it fails (see judged).
 FAILING = {"err_pct": HIGH, "err_1pt_pct": HIGH, "ripple_pct": HIGH, "iq_ua": LOW, "strip_100k_db": LOW,
-           "strip_1m_db": LOW, "ref_100k_db": LOW, "ref_1m_db": LOW, "strip_settle_ns": HIGH, "ref_settle_ns": HIGH,
+           "strip_1m_db": LOW, "ref_100k_db": LOW, "ref_1m_db": LOW, "strip_floor_db": LOW, "ref_floor_db": LOW,
+           "strip_10m_db": LOW, "ref_10m_db": LOW, "strip_settle_ns": HIGH, "ref_settle_ns": HIGH,
            "vout_min_v": LOW, "vout_max_v": HIGH, "inl_lsb": HIGH, "margin_v": LOW, "probe_mv": HIGH, "idd_top_ua": HIGH,
            "settle_us": HIGH, "settle_1us_us": HIGH, "settle_1ms_us": HIGH, "supply_99_v": HIGH,
            "overshoot_strip_pct": HIGH, "overshoot_ref_pct": HIGH}
@@ -322,10 +366,14 @@ def guard_records(bench, text):
 
 
 def lines(bench, text, folder):
-    figures, lists = BENCHES[bench](text, folder)
+    """The bench's figures as 'name = value', after its trips and notes as comment lines. A bench's
+    function returns its figures, its lists of figures and, if it has any, its notes (not judged)."""
+    figures, lists, *notes = BENCHES[bench](text, folder)
     guard_records(bench, text)
     tripped = guards(text)
     out = [f"* {trip}" for trip in tripped]
+    for name, value in (notes[0] if notes else {}).items():
+        out.append(f"* {name} = {value:.9g}")
     for name, value in figures.items():
         out.append(f"{name} = {judged(name, value, tripped):.9g}")
     for name, values in lists.items():
