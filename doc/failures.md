@@ -209,3 +209,13 @@ order, so every seed gave other buffers: make datasheet's worst ratio error over
 went from 0.77 % (ss_cold sample 24) to 1.09 % (ss_cold sample 20), still under the row's 1.5 %.
 The sheet's devices now stand in their old order, and both redrawn sheets netlist byte for byte
 as before (apart from xschem's path comment).
+
+## Noise bench: the poly resistors' noise nearly counted twice
+Release 2's plan took the kit's res_high_po as noiseless in ngspice (isnoisy=0) and had the noise
+bench add each poly resistor's thermal noise as a noisy resistor driving a 1/R VCCS across it. The
+lone 10 kOhm checked first gave 12.8 nV/rtHz with no source added: this kit's cards
+(continuous/models_resistors.spice) are plain resistor models, noisy, and their isnoisy=no lines
+are comments. At tt RM and Rz already give 72 and 61 uV of OUT_S's 455 uV (bench noise), so the
+added sources would have doubled the resistors' noise power. The bench adds none; it records each
+poly resistor's share of OUT_S and fails a run in which one is missing or zero
+(benches/lib/poly_noise.ctl, tests/test_noise.py).
