@@ -215,7 +215,7 @@ Release 2's plan took the kit's res_high_po as noiseless in ngspice (isnoisy=0) 
 bench add each poly resistor's thermal noise as a noisy resistor driving a 1/R VCCS across it. The
 lone 10 kOhm checked first gave 12.8 nV/rtHz with no source added: this kit's cards
 (continuous/models_resistors.spice) are plain resistor models, noisy, and their isnoisy=no lines
-are comments. At tt RM and Rz already give 72 and 61 uV of OUT_S's 455 uV (bench noise), so the
-added sources would have doubled the resistors' noise power. The bench adds none; it records each
-poly resistor's share of OUT_S and fails a run in which one is missing or zero
-(benches/lib/poly_noise.ctl, tests/test_noise.py).
+are comments. RM and Rz already give 72 and 62 uV of OUT_S's 455 uV (bench noise at tt, `signoff
+sim`, cells from their schematics, mirror extracted), so the added sources would have doubled the
+resistors' noise power. The bench adds none; it records each poly resistor's share of OUT_S and
+fails a run in which one is missing or zero (benches/lib/poly_noise.ctl, tests/test_noise.py).
