@@ -195,6 +195,13 @@ def test_psrr_known_floor_and_10mhz(tmp_path):
     assert notes["ref_floor_hz"] == pytest.approx(1e5, rel=1e-6)
 
 
+def test_psrr_rows_judge_both_outputs(tmp_path):
+    # the rows psrr_floor and psrr_10mhz read one list each, strip first, so each output is held to the limit
+    _, lists, _ = figures.psrr(psrr_case(tmp_path), tmp_path)
+    assert lists["floor_db"] == pytest.approx([3.0, 12.0], abs=1e-6)
+    assert lists["at_10m_db"] == pytest.approx([6.6, 32.0], abs=1e-6)
+
+
 def test_psrr_10mhz_between_points(tmp_path):
     # 17 points a decade from 9 kHz: 10 MHz falls between two points; rejection 20 dB + 10 dB a decade from 10 kHz
     text = psrr_case(tmp_path, strip=lambda f: 20 + 10 * math.log10(f / 1e4), ref=lambda f: 20 + 10 * math.log10(f / 1e4),

@@ -321,5 +321,5 @@ def test_every_poly_resistor_of_the_channel_is_checked():
     channel = {path for name, cell in harness if cell in cells for path in walk(name + ".", cell)}
     checked = re.findall(r"(?m)^echo \"rec poly (\S+) \$&onoise_total_r\.\1\.rbody_thermal \$&onoise_total_r\.\1\.rhead_thermal\"$",
                          POLY.read_text())
-    assert len(channel) == 51
+    assert len(channel) == 53
     assert sorted(checked) == sorted(channel)

@@ -150,8 +150,8 @@ def rejection(gain, what):
 def psrr(text, folder):
     """Rejection from AVDD to each output: at 100 kHz and 1 MHz from single points ('rec psrr OUTPUT
     FREQUENCY re im'), and from each output's sweep (psrr_OUTPUT.dat, 10 kHz to 1 GHz) its least value
-    and its value at 10 MHz, between points in dB against log frequency. The least value's frequency is
-    a note."""
+    and its value at 10 MHz, between points in dB against log frequency, each also in a list of both
+    outputs (floor_db, at_10m_db) that a row judges whole. The least value's frequency is a note."""
     figures, notes = {}, {}
     for fields in records(text, "psrr"):
         if len(fields) != 4:
@@ -174,7 +174,9 @@ def psrr(text, folder):
         figures[f"{output}_floor_db"] = db[least]
         figures[f"{output}_10m_db"] = at([math.log10(f) for f in freqs], db, 7.0)
         notes[f"{output}_floor_hz"] = freqs[least]
-    return figures, {}, notes
+    both = {"floor_db": [figures["strip_floor_db"], figures["ref_floor_db"]],
+            "at_10m_db": [figures["strip_10m_db"], figures["ref_10m_db"]]}
+    return figures, both, notes
 
 
 def kick(text, folder):
@@ -332,7 +334,7 @@ BENCHES = {"ratio": ratio, "psrr": psrr, "kick": kick, "range": range_, "inl": i
            "idd": idd, "startup": startup, "channel": channel, "step": step}
 # What a figure gets when a guard trips: the side on which it fails (see judged).
 FAILING = {"err_pct": HIGH, "err_1pt_pct": HIGH, "ripple_pct": HIGH, "iq_ua": LOW, "strip_100k_db": LOW,
-           "strip_1m_db": LOW, "ref_100k_db": LOW, "ref_1m_db": LOW, "strip_floor_db": LOW, "ref_floor_db": LOW,
+           "strip_1m_db": LOW, "ref_100k_db": LOW, "ref_1m_db": LOW, "strip_floor_db": LOW, "ref_floor_db": LOW, "floor_db": LOW, "at_10m_db": LOW,
            "strip_10m_db": LOW, "ref_10m_db": LOW, "strip_settle_ns": HIGH, "ref_settle_ns": HIGH,
            "vout_min_v": LOW, "vout_max_v": HIGH, "inl_lsb": HIGH, "margin_v": LOW, "probe_mv": HIGH, "idd_top_ua": HIGH,
            "settle_us": HIGH, "settle_1us_us": HIGH, "settle_1ms_us": HIGH, "supply_99_v": HIGH,

@@ -60,5 +60,7 @@ echo "rec poly xdut.xref.xrv38 $&onoise_total_r.xdut.xref.xrv38.rbody_thermal $&
 * BUFFERS: Rz and RM of each
 echo "rec poly xdut.xbufs.xrz $&onoise_total_r.xdut.xbufs.xrz.rbody_thermal $&onoise_total_r.xdut.xbufs.xrz.rhead_thermal"
 echo "rec poly xdut.xbufs.xrm $&onoise_total_r.xdut.xbufs.xrm.rbody_thermal $&onoise_total_r.xdut.xbufs.xrm.rhead_thermal"
+echo "rec poly xdut.xbufs.xrf $&onoise_total_r.xdut.xbufs.xrf.rbody_thermal $&onoise_total_r.xdut.xbufs.xrf.rhead_thermal"
 echo "rec poly xdut.xbufr.xrz $&onoise_total_r.xdut.xbufr.xrz.rbody_thermal $&onoise_total_r.xdut.xbufr.xrz.rhead_thermal"
 echo "rec poly xdut.xbufr.xrm $&onoise_total_r.xdut.xbufr.xrm.rbody_thermal $&onoise_total_r.xdut.xbufr.xrm.rhead_thermal"
+echo "rec poly xdut.xbufr.xrf $&onoise_total_r.xdut.xbufr.xrf.rbody_thermal $&onoise_total_r.xdut.xbufr.xrf.rhead_thermal"

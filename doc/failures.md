@@ -219,3 +219,42 @@ are comments. RM and Rz already give 72 and 62 uV of OUT_S's 455 uV (bench noise
 sim`, cells from their schematics, mirror extracted), so the added sources would have doubled the
 resistors' noise power. The bench adds none; it records each poly resistor's share of OUT_S and
 fails a run in which one is missing or zero (benches/lib/poly_noise.ctl, tests/test_noise.py).
+
+## Buffer: MP's gate held to OUT carried AVDD's ripple above 3 MHz
+The pull-up loop's Miller network (RM, CM) ran from MP's gate to OUT, so above that loop's
+bandwidth MP's gate followed OUT and its VSG carried AVDD's ripple: PSRR 5.7 dB at 10 MHz and
+2.0 dB at 40 MHz (psrr, tt). With CM returned to AVDD the gate follows AVDD: 35 dB at 10 MHz on a
+copy of the psrr deck at tt. Three more faults showed on the way, each on copies of the psrr,
+stab and kick decks with the cell changed:
+- RM of 8.3 kOhm and Cgs of MP made a pole near 8 MHz inside the pull-up loop: 6 deg of margin
+  (up, code 8, switch open). RM is now 3.0 kOhm and CM 20 pF, a zero at 2.6 MHz.
+- With MP a current source at high frequency, the sense line's ripple (16 % of AVDD at 1 GHz,
+  through the mirror's capacitance to AVDD) reached OUT through the input pair's 3 pF gate
+  capacitance: PSRR 19.5 dB at 1 GHz. A 1.1 kOhm and 3.2 pF filter at INP, outside the loop, takes
+  it to 29 dB.
+- The kick slowed from 183 to 318 ns at ss_cold: without the Miller path MP answered a dip only
+  as fast as EAU could move its gate, OUT overshot by 12 % and the overshoot, through Cc, moved the
+  main loop's integrator. EAU's tail went from 6 to 10 units, and a 3.2 pF reservoir at OUT (W5:
+  at most a few pF) brought the class-AB loops' crossover with the switch open from about 100 to
+  50 MHz: 214 ns at ss_cold (kick).
+
+## Reading noise: three attempts short of 0.05 %
+The reading noise is set by each buffer's own noise between the Miller loop's crossover and the
+class-AB loops' (10 to 100 MHz: EAU's loads MUN1 to MUN4, its pair, and EAD's diode MDN1 through
+MN's mirror ratio) and by the reference's common noise between 30 kHz and 1 MHz. Each attempt was
+run on copies of the psrr and stab decks with the cell changed (.noise of OUT_S at tt, ADC switch
+closed), the last one on the noise bench:
+1. CM returned to AVDD alone: OUT_S's noise rose from 461 to 868 uV, 830 uV of it between 10 and
+   100 MHz. With MP's gate fixed at high frequency OUT has no local damping, and the pull-up loop,
+   whose second pole RM and Cgs had put near 8 MHz, peaked at 35 MHz.
+2. An RC (50 kOhm nominal, 1 pF) between EAD's diode and MN's gate, to filter the diode's noise,
+   made a closed-loop peak at 16 MHz (PSRR 3 dB there, 1,066 uV); EAU's loads at L = 4 instead of
+   1, for less load transconductance, put a pole inside the Miller loop, whose margin went
+   negative. Both were dropped.
+3. MN's mirror ratio from 12 to 8 (EAD's diode noise reaches OUT 3 dB lower), EAU's tail from 6 to
+   10 units and the 3.2 pF reservoir: bench noise gives 0.133 % at tt, 0.124 % at ss_cold and
+   0.137 % at ff_hot, against 0.172, 0.162 and 0.175 % before. Own noise is 457 uV rms of
+   OUT_S - OUT_R at tt and the common part in the ratio 82 uV.
+What is left needs more current in EAU's pair than the supply budget gives (each buffer 175 uA at
+tt, AVDD at code 15 450 uA, now 441 uA) or a class-AB stage whose local loops cross lower without
+breaking the frequency ladder. The row stays in signoff/pending with its best figure.
