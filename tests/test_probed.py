@@ -18,7 +18,9 @@ HARNESS = ROOT / "benches" / "lib" / "harness.spice"
 PROBED = ROOT / "benches" / "lib" / "probed.spice"
 
 BREAK = re.compile(r"^(vz|iz|l|rs|cg|rg|rj_u|rj_d)_")
-PROBE_ONLY = {"vprr"}  # a 0 V source under the copy's RREF, lifted by the headroom bench
+# 0 V sources of the copy alone: under its RREF, lifted by the headroom bench, and at the
+# mirror's outputs, which that bench reads
+PROBE_ONLY = {"vprr", "vpis", "vpir"}
 GROUNDS = {"0", "agnd"}
 
 
@@ -119,7 +121,7 @@ def test_probed_copy_is_the_top():
 
 def test_planted_pin_swap_fails():
     top, harness, probed = texts()
-    planted = probed.replace("pstrip_f pir nanrtd_mirror", "pir pstrip_f nanrtd_mirror")
+    planted = probed.replace("pmis pmir nanrtd_mirror", "pmir pmis nanrtd_mirror")
     assert planted != probed
     with pytest.raises(Mismatch):
         check(top, harness, planted)

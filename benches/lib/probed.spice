@@ -19,7 +19,10 @@ rs_vbp b_vbp pvs 1m
 cg_vbp pvsr g_vbp 1
 rg_vbp g_vbp 0 1e15
 
-xpmir avdd 0 pvbp pvbc r3 r2 r1 r0 pstrip_f pir nanrtd_mirror
+xpmir avdd 0 pvbp pvbc r3 r2 r1 r0 pmis pmir nanrtd_mirror
+* the mirror's output currents, for the headroom bench
+vpis pmis pstrip_f dc 0
+vpir pmir pir dc 0
 xprref pir prr 0 nanrtd_rsense
 vprr prr 0 dc 0 pwl(0 0 1 0)
 

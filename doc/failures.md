@@ -258,3 +258,12 @@ closed), the last one on the noise bench:
 What is left needs more current in EAU's pair than the supply budget gives (each buffer 175 uA at
 tt, AVDD at code 15 450 uA, now 441 uA) or a class-AB stage whose local loops cross lower without
 breaking the frequency ladder. The row stays in signoff/pending with its best figure.
+
+## Headroom read at the strip's return counted the input filter's charging
+The headroom bench lifts each output's return by 1.2 V in 24 us and took the output current at
+the return (i(vpret), i(vprr)), which was sound while the charging currents on the way up stayed
+under 0.1 % of the output current. The buffer's input filter put 3.2 pF on each sense node: at
+50 mV/us it draws 0.16 uA, 0.8 % of the 19 uA of code 0, and ss_cold at 1.62 V read 3.1 mV of
+headroom (mirror_headroom, signoff run). The bench now reads the mirror's own output currents
+through 0 V sources at the probed copy's mirror outputs (tests/test_probed.py treats them as
+wire): 0.439 V at ff_hot, 1.62 V, against 0.433 V before the filter (headroom, signoff sim).
