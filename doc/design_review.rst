@@ -250,3 +250,93 @@ what the rows need of it.
        72.5 deg.
    * - ff_rchigh_hot_1v98
      - meets: least margin 66.5 mV, headroom 0.801 V, buffer PM 72.6 deg.
+
+Release 2: the buffer above its loop bandwidth
+----------------------------------------------
+
+Findings W1 to W5 and W10 of the release 2 review were taken up with the buffer's redesign. The
+diagnosis came first, at tt with the ADC switch closed on OUT_S and 1 V of AC on AVDD, on copies of
+the psrr deck of ``signoff sim`` with the buffer cell changed step by step (schematic, mirror
+extracted). The table gives the share of AVDD's ripple, in %, on MP's VSG, MN's VGS, Y, X, the
+buffer's INP port (before the input filter) and OUT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 8 8 8 8 14
+
+   * - buffer
+     - MHz
+     - MP VSG
+     - MN VGS
+     - Y
+     - X
+     - INP
+     - OUT
+     - PSRR (dB)
+   * - release 1 (RM, CM from MP's gate to OUT)
+     - 1 / 3 / 10 / 30 / 100
+     - 2.2 / 3.5 / 10.8 / 50.3 / 62.0
+     - 1.7 / 4.5 / 14.0 / 15.5 / 4.9
+     - 4.7 / 17.3 / 45.4 / 19.6 / 1.9
+     - 0.6 / 5.5 / 51.1 / 66.4 / 10.7
+     - 0.9 / 2.2 / 22.9 / 55.0 / 23.9
+     - 0.4 / 4.4 / 52.5 / 78.5 / 31.6
+     - 47.5 / 27.0 / 5.6 / 2.1 / 10.0
+   * - CM returned to AVDD (RM 2.2 kOhm, CM 7.2 pF)
+     - same
+     - 1.7 / 1.3 / 0.7 / 2.3 / 4.2
+     - 0.8 / 1.4 / 1.4 / 3.2 / 2.1
+     - 0.2 / 0.8 / 3.9 / 1.9 / 0.6
+     - 0.8 / 1.7 / 2.7 / 8.8 / 8.8
+     - 0.9 / 3.3 / 8.3 / 12.1 / 14.2
+     - 0.6 / 2.0 / 3.4 / 8.6 / 7.7
+     - 44.1 / 34.1 / 29.4 / 21.3 / 22.3
+   * - and the INP filter (1.1 kOhm, 3.2 pF)
+     - same
+     - 1.7 / 1.2 / 0.6 / 2.0 / 3.9
+     - 0.8 / 1.4 / 1.8 / 2.6 / 1.7
+     - 0.3 / 0.8 / 0.7 / 1.2 / 0.6
+     - 0.8 / 1.5 / 2.0 / 5.7 / 3.2
+     - 0.9 / 2.3 / 3.2 / 4.5 / 8.0
+     - 0.6 / 0.8 / 2.0 / 5.9 / 4.7
+     - 44.3 / 42.0 / 33.8 / 24.6 / 26.6
+   * - final (RM 3.0 kOhm, CM 20 pF, 3.2 pF at OUT, EAU tail 10 units, MN at 8 x MDN1)
+     - same
+     - 1.6 / 1.0 / 0.8 / 2.6 / 6.0
+     - 0.9 / 1.3 / 1.6 / 2.2 / 1.7
+     - 0.4 / 0.9 / 1.6 / 0.4 / 0.4
+     - 0.8 / 1.7 / 2.1 / 3.0 / 1.7
+     - 0.9 / 2.3 / 3.2 / 4.0 / 7.8
+     - 0.6 / 1.1 / 2.1 / 3.3 / 2.9
+     - 44.5 / 39.4 / 33.5 / 29.7 / 30.9
+
+MP's VSG carried 11 % of the ripple at 10 MHz and 50 % at 30 MHz because CM held its gate to OUT;
+with CM on AVDD it carries under 3 % up to 30 MHz, and OUT's share falls from 52 to 3 % at 10 MHz.
+What then leads at 30 MHz to 1 GHz is the sense line's own ripple (INP), which reaches OUT through
+the input pair's gate capacitance; the input filter, outside the loop, halves it.
+
+The per-device ``.noise`` summary of OUT_S (same copies, tt, switch closed), largest shares in
+uV rms by band, release 1 then final:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - band
+     - release 1
+     - final
+   * - 10 Hz to 10 kHz
+     - 100: the reference's MU4 67, MN2 40, MA2 26, MA1 26
+     - 100: the same
+   * - 10 kHz to 1 MHz
+     - 139: MU4 77, MA1 53, MA2 52, MN2 48, the input stage's M4 23, M3 22
+     - 139: the same
+   * - 1 to 10 MHz
+     - 188: M4 69, M5 61, MUN2 58, MUN1 56, the reference's IBS sink MBS2 52
+     - 158: M4 68, M5 58, MDN1 41, MBS2 37, M3 37, M1 34
+   * - 10 to 100 MHz
+     - 371: MUN2 160, MDN1 143, MUN1 132, MUN4 118, MUN3 97, MU1 89
+     - 281: MDN1 127, MUN2 95, MUN1 87, MUN4 68, M5 66, MUN3 63
+   * - 100 MHz to 1 GHz
+     - 94: MDN1 42, MN 36, MUN4 32, the ADC switch 30
+     - 43: MDN1 20, MN 15, MUN2 15, MUN4 14
