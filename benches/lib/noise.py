@@ -68,6 +68,12 @@ def weighted_integral(f, s, start, stop, delta):
     return total
 
 
+def common_part(powers):
+    """S_c = (S_S + S_R - S_D) / 2 at each frequency, from spectra()'s powers; negative where the outputs'
+    noise is anticorrelated."""
+    return [(ss + sr - sd) / 2 for ss, sr, sd in zip(powers["out_s"], powers["out_r"], powers["out_sr"])]
+
+
 def signed_root(value):
     """The rms of a power that may come out negative (outputs' noise anticorrelated), with its sign."""
     return math.copysign(math.sqrt(abs(value)), value)
@@ -152,7 +158,7 @@ def reading(text, folder):
 
     f, s = spectra(folder)
     band = (max(BAND[0], f[0]), min(BAND[1], f[-1]))  # the sweep's ends as written, within 1e-9 of the band's
-    common = [(ss + sr - sd) / 2 for ss, sr, sd in zip(s["out_s"], s["out_r"], s["out_sr"])]
+    common = common_part(s)
     own = integral(f, s["out_sr"], *band)
     reaching = weighted_integral(f, common, *band, DELTA)
     variance = (own + reaching) / v ** 2
