@@ -95,12 +95,17 @@ sweep: build/venv/bin/python
 	build/venv/bin/python model/sweep.py doc/records/ratio_sweep.csv doc/plots/ratio_sweep.png
 
 # the datasheet's main curves (doc/plots/) and the numbers read off them (doc/records/datasheet_figures.txt),
-# outside CI: ratio's 30 samples at each locked corner, the nominal ratio, curves and kick at each, stab at tt
+# outside CI: ratio's 30 samples at each locked corner, the nominal ratio, curves, kick and noise at each, stab at tt.
+# signoff sim exits 1 while a row is missed, as reading_noise is (signoff/pending), so the noise bench runs on
+# its own and goes on past that exit: datasheet.py fails unless signoff kept each corner's reading
+# (spec/values.csv) and the run's files give the figures that its post printed.
 .PHONY: datasheet schematics
 datasheet: netlist layout layout-plot schematics build/venv/bin/python
 	rm -rf build/datasheet
 	signoff sim signoff/nanrtd.toml ratio --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/datasheet/samples
 	signoff sim signoff/nanrtd.toml ratio curves kick --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/datasheet/nominal
+	signoff sim signoff/nanrtd.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/datasheet/noise \
+	  || echo "make datasheet: signoff sim noise exited $$?; datasheet.py reads what it kept"
 	signoff sim signoff/nanrtd.toml stab --corner tt --out build/datasheet/stab
 	@mkdir -p doc/records
 	build/venv/bin/python benches/records/datasheet.py build/datasheet doc/plots doc/records/datasheet_figures.txt

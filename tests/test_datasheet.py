@@ -1,5 +1,7 @@
 import cmath
 import math
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -120,50 +122,11 @@ def test_response_missing_garbled_or_falling_raises(tmp_path):
 
 # NOISE
 
-def test_integrated_noise_white_and_pole():
-    freqs = [1e3 * n for n in range(1001)]
-    assert datasheet.integrated_noise(freqs, [1e-8] * len(freqs)) == pytest.approx(1e-5, rel=1e-9)
-    # 4kTR through an RC pole, far past the pole: kT/C
-    r, c, kelvin = 1e3, 2e-12, 300.15
-    freqs = decades(10, 1e12, 200)
-    density = [math.sqrt(4 * 1.380649e-23 * kelvin * r) / abs(1 + 2j * math.pi * f * r * c) for f in freqs]
-    assert datasheet.integrated_noise(freqs, density) == pytest.approx(math.sqrt(1.380649e-23 * kelvin / c), rel=2e-3)
-
-
-def test_integrated_noise_over_a_band():
-    freqs = [1e3 * n for n in range(1001)]
-    density = [1e-8 if f < 5e5 else 2e-8 for f in freqs]
-    assert datasheet.integrated_noise(freqs, density, 6e5, 1e6) == pytest.approx(2e-8 * math.sqrt(4e5), rel=1e-9)
-    assert datasheet.integrated_noise(freqs, density, 1e5, 4e5) == pytest.approx(1e-8 * math.sqrt(3e5), rel=1e-9)
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.integrated_noise(freqs, density, 2e6, 3e6)
-
-
-def test_integrated_noise_bad_input_raises():
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.integrated_noise([1, 3, 2], [1e-8] * 3)
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.integrated_noise([1, 2, 3], [1e-8, -1e-8, 1e-8])
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.integrated_noise([1, 2, 3], [1e-8, math.nan, 1e-8])
-
-
 def test_kt_c_known_answer():
     assert datasheet.kt_c_noise(2e-12, 27) == pytest.approx(45.52e-6, rel=1e-3)
     assert datasheet.kt_c_noise(1e-12, 27) == pytest.approx(math.sqrt(2) * 45.52e-6, rel=1e-3)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.kt_c_noise(0, 27)
-
-
-def test_noise_records():
-    found = datasheet.noise_records("rec noise out_s 5.1e-05\nrec noise out_r 4.9e-05\n")
-    assert found == {"out_s": 5.1e-05, "out_r": 4.9e-05}
-    for text in ("rec noise out_s 5.1e-05\n", "rec noise out_s 5.1e-05\nrec noise out_r\n",
-                 "rec noise out_s 5.1e-05\nrec noise out_r x\n", "rec noise out_s 5.1e-05\nrec noise out_s 5e-05\nrec noise out_r 4.9e-05\n",
-                 "rec noise out_s 5.1e-05\nrec noise out_r 0\n"):
-        with pytest.raises(Exception) as caught:
-            datasheet.noise_records(text)
-        assert isinstance(caught.value, (datasheet.DatasheetError, datasheet.figures.BenchError))
 
 
 # GUARDS AND FOLDERS
@@ -289,18 +252,26 @@ def test_loop_tag():
 
 # CURVES RUN
 
-def curves_folder(folder, noise_total=None):
-    """A curves run: PSRR of 0.01 (40 dB) and |Z| of 2 Ohm flat, white noise of 10 nV/sqrt(Hz) to 1 MHz."""
+def resonance(freqs, f0, q):
+    """0.01 (40 dB of rejection) with a peak of Q at f0: the rejection's least is 40 - 20 log10 Q there."""
+    return [0.01 / (1 - (f / f0) ** 2 + 1j * f / (q * f0)) for f in freqs]
+
+
+def rejection_at(f, f0, q):
+    return -20 * math.log10(abs(resonance([f], f0, q)[0]))
+
+
+PEAKS = {"out_s": (10 ** 7.5, 10.0), "out_r": (1e8, 5.0)}  # on the sweep's points
+
+
+def curves_folder(folder):
+    """A curves run: PSRR of 40 dB with each output's own peak, |Z| of 2 Ohm flat."""
     folder.mkdir(parents=True)
     freqs = decades(1e4, 1e9, 20)
     text = GUARD * 2
     for output in ("out_s", "out_r"):
-        write_response(folder / f"psrr_{output}.dat", freqs, [0.006 + 0.008j] * len(freqs))
+        write_response(folder / f"psrr_{output}.dat", freqs, resonance(freqs, *PEAKS[output]))
         write_response(folder / f"zout_{output}.dat", freqs, [2j] * len(freqs))
-        noise = decades(10, 1e9, 20)
-        (folder / f"noise_{output}.dat").write_text("".join(f" {f:.12e}\t1e-8\n" for f in noise))
-        total = noise_total or 1e-8 * math.sqrt(noise[-1] - noise[0])
-        text += f"rec noise {output} {total:.9e}\n"
     (folder / "run.log").write_text(text)
 
 
@@ -309,19 +280,18 @@ def test_curves_runs_known_values(tmp_path):
         curves_folder(tmp_path / "nominal" / "spec" / "curves" / corner)
     found = datasheet.curves_runs(tmp_path)
     freqs, db = found["ss_cold"]["psrr"]["out_r"]
-    assert datasheet.log_at(freqs, db, 1e5) == pytest.approx(40.0)
+    assert datasheet.log_at(freqs, db, 1e5) == pytest.approx(rejection_at(1e5, *PEAKS["out_r"]), abs=1e-6)
     freqs, z = found["ff_hot"]["zout"]["out_s"]
     assert datasheet.log_at(freqs, z, 1e6) == pytest.approx(2.0)
-    low, high, total, bands = found["tt"]["noise"]["out_s"]
-    assert (low, high, total) == pytest.approx((10, 1e9, 1e-8 * math.sqrt(1e9 - 10)), rel=1e-6)
-    assert bands[1] == pytest.approx(1e-8 * math.sqrt(1e6 - 1e4), rel=1e-6)
-
-
-def test_curves_runs_noise_total_against_density_raises(tmp_path):
-    for corner in datasheet.CORNERS:
-        curves_folder(tmp_path / "nominal" / "spec" / "curves" / corner, noise_total=2e-5)
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.curves_runs(tmp_path)
+    # the least at each output's own peak, 20 and 26 dB
+    least, at = found["tt"]["psrr_least"]["out_s"]
+    assert (least, at) == pytest.approx((20.0, 10 ** 7.5), rel=1e-6)
+    least, at = found["tt"]["psrr_least"]["out_r"]
+    assert (least, at) == pytest.approx((40 - 20 * math.log10(5), 1e8), rel=1e-6)
+    # 10 MHz lies on a point: 39.09 dB at OUT_S, below its peak
+    assert found["ff_hot"]["psrr_10m"]["out_s"] == pytest.approx(rejection_at(1e7, *PEAKS["out_s"]), abs=1e-6)
+    assert found["ff_hot"]["psrr_10m"]["out_s"] == pytest.approx(39.09, abs=0.01)
+    assert found["ff_hot"]["psrr_10m"]["out_r"] == pytest.approx(rejection_at(1e7, *PEAKS["out_r"]), abs=1e-6)
 
 
 def test_curves_runs_missing_file_raises(tmp_path):
@@ -330,6 +300,254 @@ def test_curves_runs_missing_file_raises(tmp_path):
     (tmp_path / "nominal" / "spec" / "curves" / "ff_hot" / "zout_out_r.dat").unlink()
     with pytest.raises(datasheet.DatasheetError):
         datasheet.curves_runs(tmp_path)
+
+
+def test_curves_runs_short_psrr_sweep_raises(tmp_path):
+    for corner in datasheet.CORNERS:
+        curves_folder(tmp_path / "nominal" / "spec" / "curves" / corner)
+    path = tmp_path / "nominal" / "spec" / "curves" / "ss_cold" / "psrr_out_s.dat"
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join(lines[:-25]) + "\n")  # to 50 MHz, short of 1 GHz
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.curves_runs(tmp_path)
+
+
+# PSRR OVER THE SPAN
+
+def test_least_rejection_in_both_orders():
+    freqs = decades(1e4, 1e9, 10)
+    db = [40.0] * len(freqs)
+    low, high = db[:], db[:]
+    low[3], low[40], high[3], high[40] = 25.0, 31.0, 31.0, 25.0
+    assert datasheet.least_rejection(freqs, low) == pytest.approx((25.0, freqs[3]))
+    assert datasheet.least_rejection(freqs, high) == pytest.approx((25.0, freqs[40]))
+    # the ends count, and a negative rejection is the least
+    ends = db[:]
+    ends[-1] = -2.0
+    assert datasheet.least_rejection(freqs, ends) == pytest.approx((-2.0, 1e9))
+
+
+def test_least_rejection_outside_span_or_bad_raises():
+    freqs = decades(1e4, 1e9, 10)
+    db = [40.0] * len(freqs)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.least_rejection(freqs[1:], db[1:])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.least_rejection(freqs[:-1], db[:-1])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.least_rejection(freqs, db[:-1])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.least_rejection(freqs, db[:5] + [math.nan] + db[6:])
+
+
+# STRIP SENSITIVITY
+
+TT_CELL = (663.02, 9235.857142857145)  # model/params/nanrtd_params_tt.sv
+
+
+def test_strip_sensitivity_known_answers():
+    # a bare body: TC1 at 30 C, and TC1 / (1 + 100 TC1) at 130 C without TC2
+    assert datasheet.strip_sensitivity(30, 0, 1000) == pytest.approx(5.14e-4, rel=1e-12)
+    assert datasheet.strip_sensitivity(130, 0, 1000, tc2=0) == pytest.approx(5.14e-4 / (1 + 5.14e-2), rel=1e-12)
+    # the datasheet's figures for the typical cell: 0.0417, 0.0473 and 0.0633 %/K at 0, 27 and 110 C
+    for celsius, pct in ((0, 0.0417), (27, 0.0473), (110, 0.0633)):
+        assert 100 * datasheet.strip_sensitivity(celsius, *TT_CELL) == pytest.approx(pct, abs=5e-5)
+
+
+def test_least_sensitivity_in_both_orders():
+    sensitivity, celsius = datasheet.least_sensitivity(*TT_CELL)
+    assert celsius == 0 and 100 * sensitivity == pytest.approx(0.0417, abs=5e-5)
+    # with the curvature turned over the least moves to the hot end
+    sensitivity, celsius = datasheet.least_sensitivity(*TT_CELL, tc2=-1.22e-6)
+    assert celsius == 110
+    assert sensitivity == pytest.approx(datasheet.strip_sensitivity(110, *TT_CELL, tc2=-1.22e-6), rel=1e-12)
+
+
+def test_in_kelvin_known_answer():
+    assert datasheet.in_kelvin(0.0834, 4.17e-4) == pytest.approx(2.0, rel=1e-9)
+    assert datasheet.in_kelvin(0.05, 5e-4) == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.in_kelvin(0.05, 0)
+
+
+def test_cell_parameters_from_the_committed_package():
+    assert datasheet.cell_parameters() == pytest.approx(TT_CELL, rel=1e-12)
+    assert 100 * datasheet.least_sensitivity(*datasheet.cell_parameters())[0] == pytest.approx(0.0417, abs=5e-5)
+
+
+def test_cell_parameters_missing_or_garbled_raises(tmp_path):
+    text = datasheet.CELL_PARAMETERS.read_text()
+    cases = {"none.sv": None,
+             "no_body.sv": re.sub(r"(?m)^.*R_BODY30.*$", "", text),
+             "garbled.sv": text.replace("R_HEADS = 663.02", "R_HEADS = 663.0x2"),
+             "twice.sv": text.replace("package nanrtd_params;", "package nanrtd_params;\n  parameter real R_HEADS = 700.0;"),
+             "negative.sv": text.replace("R_HEADS = 663.02", "R_HEADS = -663.02")}
+    for name, case in cases.items():
+        if case is not None:
+            (tmp_path / name).write_text(case)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.cell_parameters(tmp_path / name)
+
+
+# NOISE RUNS
+
+NOISE_CASES = ROOT / "tests" / "cases" / "noise"
+NOISE_SCRIPT = ROOT / "benches" / "lib" / "noise.py"
+GRID = decades(10, 1e9, 20)  # the noise bench's sweep
+OWN, COMMON = 1e-16, 4e-16  # V^2/Hz: each buffer's own (10 nV/rtHz) and the common part (20 nV/rtHz), white
+
+
+def noise_folder(folder, own=OWN, common=COMMON):
+    """A noise run: S_S = S_R = own + common, S_D = 2 own; the case's records and device summary (scaled to
+    OUT_S's rms), and post.log as benches/lib/noise.py prints it."""
+    folder.mkdir(parents=True)
+    shutil.copy(NOISE_CASES / "run.log", folder / "run.log")
+    powers = {"out_s": own + common, "out_r": own + common, "out_sr": 2 * own}
+    for name, power in powers.items():
+        (folder / f"noise_{name}.dat").write_text("".join(f" {f:.10e}  {math.sqrt(power):.10e} \n" for f in GRID))
+    rms = math.sqrt((own + common) * (GRID[-1] - GRID[0]))
+    summary = (NOISE_CASES / "noise_devices_out_s.txt").read_text()
+    scale = rms / float(re.search(r"(?m)^onoise_total = (\S+)", summary)[1])
+    lines = []
+    for line in summary.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[0].startswith("onoise_total"):
+            line = f"{words[0]} = {float(words[2]) * scale:.10e}"
+        lines.append(line)
+    (folder / "noise_devices_out_s.txt").write_text("\n".join(lines))
+    done = subprocess.run([sys.executable, str(NOISE_SCRIPT)], cwd=ROOT, capture_output=True, text=True, timeout=60,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    (folder / "post.log").write_text(done.stdout)
+    return float(re.search(r"(?m)^reading_noise_pct = (\S+)", done.stdout)[1])
+
+
+def noise_runs_folder(root, **spectra):
+    rows = ["row,where,value,unit,netlist"]
+    for corner in datasheet.CORNERS:
+        value = noise_folder(root / "noise" / "spec" / "noise" / corner, **spectra)
+        rows.append(f"reading_noise,{corner},{value:.9g},%,schematic")
+    (root / "noise" / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+
+
+def test_noise_bands_tile_the_reading_band():
+    bands = datasheet.NOISE_BANDS
+    assert bands[0][0] == datasheet.noise.BAND[0] and bands[-1][1] == datasheet.noise.BAND[1]
+    assert all(earlier[1] == later[0] for earlier, later in zip(bands, bands[1:]))
+
+
+def test_band_powers_white_known_answer():
+    bands, total = datasheet.band_powers(GRID, [OWN] * len(GRID))
+    assert total == pytest.approx(OWN * (1e9 - 10), rel=1e-9)
+    expected = [OWN * (b - a) for a, b in datasheet.NOISE_BANDS]
+    assert bands == pytest.approx(expected, rel=1e-9)
+    # 10 Hz to 10 kHz holds 1e-5 of the power, 100 MHz to 1 GHz nine tenths
+    assert bands[0] / total == pytest.approx(9990 / (1e9 - 10), rel=1e-9)
+    assert bands[-1] / total == pytest.approx(0.9e9 / (1e9 - 10), rel=1e-9)
+
+
+def test_band_powers_a_step_lands_in_its_band():
+    # four times the power from 1 MHz on, reached linearly from the point before
+    power = [OWN if f < 1e6 * (1 - 1e-9) else 4 * OWN for f in GRID]
+    before = max(f for f in GRID if f < 1e6 * (1 - 1e-9))
+    bands, _ = datasheet.band_powers(GRID, power)
+    assert bands[2] == pytest.approx(4 * OWN * (1e7 - 1e6), rel=1e-9)
+    assert bands[1] == pytest.approx(OWN * (before - 1e4) + 2.5 * OWN * (1e6 - before), rel=1e-9)
+    assert bands[0] == pytest.approx(OWN * (1e4 - 10), rel=1e-9)
+
+
+def test_band_powers_short_sweep_raises():
+    short = [f for f in GRID if f <= 1e8]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.band_powers(short, [OWN] * len(short))
+
+
+def test_noise_runs_known_answers(tmp_path):
+    noise_runs_folder(tmp_path)
+    found = datasheet.noise_runs(tmp_path)
+    band = GRID[-1] - GRID[0]
+    for corner in datasheet.CORNERS:
+        run = found[corner]
+        values = run["values"]
+        assert values["out_s_uv"] == pytest.approx(1e6 * math.sqrt((OWN + COMMON) * band), rel=1e-6)
+        assert values["own_uv"] == pytest.approx(1e6 * math.sqrt(2 * OWN * band), rel=1e-6)
+        assert values["common_uv"] == pytest.approx(1e6 * math.sqrt(COMMON * (1e6 - 1e4)), rel=1e-6)
+        # the common part's spectrum, S_c = (S_S + S_R - S_D) / 2, and the others as written
+        assert run["powers"]["common"] == pytest.approx([COMMON] * len(GRID), rel=1e-6)
+        assert run["powers"]["out_sr"] == pytest.approx([2 * OWN] * len(GRID), rel=1e-6)
+        assert run["bands"][1] == pytest.approx((OWN + COMMON) * (1e6 - 1e4), rel=1e-6)
+        assert run["total"] == pytest.approx((OWN + COMMON) * band, rel=1e-6)
+    # with the common part gone the reading holds only the own noise: root two of a buffer's at each sample
+    other = tmp_path / "other"
+    noise_runs_folder(other, common=0.0)
+    values = datasheet.noise_runs(other)["tt"]["values"]
+    voltage = sum(map(float, re.search(r"(?m)^rec noise_op (\S+) (\S+)", (NOISE_CASES / "run.log").read_text()).groups())) / 2
+    assert values["reading_noise_pct"] == pytest.approx(100 * math.sqrt(2 * OWN * band) / voltage, rel=1e-6)
+    assert values["common_reading_uv"] == pytest.approx(0.0, abs=0.01)
+
+
+def damage(root, corner, name, edit):
+    path = root / "noise" / "spec" / "noise" / corner / name
+    if edit is None:
+        path.unlink()
+    else:
+        path.write_text(edit(path.read_text()))
+
+
+NOISE_FAULTS = {
+    "no post.log": ("tt", "post.log", None),
+    "post.log other": ("ss_cold", "post.log", lambda text: re.sub(r"(?m)^own_uv = .*$", "own_uv = 300", text)),
+    "post.log short": ("ff_hot", "post.log", lambda text: re.sub(r"(?m)^common_uv = .*$", "", text)),
+    "post.log garbled": ("tt", "post.log", lambda text: text.replace("out_r_uv = ", "out_r_uv = x")),
+    "spectrum missing": ("ss_cold", "noise_out_sr.dat", None),
+    "spectrum garbled": ("ff_hot", "noise_out_r.dat", lambda text: text.replace("e+03  ", "e+03 x ", 1)),
+    "no run.log": ("tt", "run.log", None),
+    "guard tripped": ("ss_cold", "run.log", lambda text: text + "guard: an output is out of its window\n"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(NOISE_FAULTS))
+def test_noise_runs_damaged_run_raises(tmp_path, fault):
+    noise_runs_folder(tmp_path)
+    damage(tmp_path, *NOISE_FAULTS[fault])
+    with pytest.raises((datasheet.DatasheetError, datasheet.figures.BenchError, OSError)):
+        datasheet.noise_runs(tmp_path)
+
+
+def test_noise_runs_values_csv_must_keep_each_corner(tmp_path):
+    noise_runs_folder(tmp_path)
+    path = tmp_path / "noise" / "spec" / "values.csv"
+    text = path.read_text()
+    for edit in (lambda t: "\n".join(line for line in t.split("\n") if ",ff_hot," not in line),
+                 lambda t: re.sub(r"reading_noise,tt,[^,]*,", "reading_noise,tt,0.05,", t),
+                 lambda t: re.sub(r"reading_noise,tt,[^,]*,", "reading_noise,tt,x,", t),
+                 lambda t: t.replace("row,where,value", "name,where,value"),
+                 lambda t: t + "reading_noise,tt,0.1,%,schematic\n",
+                 None):
+        if edit is None:
+            path.unlink()
+        else:
+            path.write_text(edit(text))
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.noise_runs(tmp_path)
+
+
+def test_printed_reads_figures_not_comments(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("* OUT_S's noise by device:\n*   m.xdut.xm1  1 uV\nreading_noise_pct = 0.1326\nown_uv = -4.5e2\n")
+    assert datasheet.printed(path) == {"reading_noise_pct": 0.1326, "own_uv": -450.0}
+    for text in ("", "* only a comment\n", "own_uv = 1\nown_uv = 2\n", "own_uv 1\n", "own_uv = nan\n"):
+        path.write_text(text)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.printed(path)
+
+
+def test_row_values_reads_one_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nreading_noise,tt,0.13,%,schematic\n"
+                    "other,tt,5,dB,schematic\nreading_noise,ff_hot,0.14,%,schematic\n")
+    assert datasheet.row_values(path, "reading_noise") == {"tt": 0.13, "ff_hot": 0.14}
+    assert datasheet.row_values(path, "none") == {}
 
 
 def test_imports_without_matplotlib():

@@ -1,4 +1,4 @@
-nanrtd datasheet curves: supply rejection, output impedance and output noise of each buffer, ADC switch closed on it
+nanrtd datasheet curves: supply rejection and output impedance of each buffer, ADC switch closed on it
 .include ../lib/harness.spice
 .include ../lib/supply.spice
 .include ../lib/nodeset_top.spice
@@ -10,8 +10,6 @@ vrst rst 0 dc 0
 * TEST CURRENTS into each output, off until its turn
 izs 0 out_s dc 0 ac 0
 izr 0 out_r dc 0 ac 0
-
-* No .option klu: ngspice's .noise does not run under KLU.
 
 .control
 set num_threads=1
@@ -36,16 +34,6 @@ foreach side s r
   ac dec 20 10k 1g
   alter iz{$side} acmag=0
   wrdata zout_out_{$side}.dat v(out_{$side})
-
-  * output noise; the input source only names the input-referred figure, which is not used
-  noise v(out_{$side}) vavdd dec 20 10 1g
-  setplot previous
-  wrdata noise_out_{$side}.dat onoise_spectrum
-  setplot next
-  let total = onoise_total
-  let total_uv = 1e6 * total
-  echo "rec noise out_{$side} $&total"
-  echo "noise_out_{$side}_uv = $&total_uv"
 
   alter vsel{$side} dc = 0
 end

@@ -1,14 +1,16 @@
-"""The datasheet's main curves from make datasheet's runs: doc/plots/{ratio_error,psrr,zout,kick,loop}.png
+"""The datasheet's main curves from make datasheet's runs: doc/plots/{ratio_error,psrr,zout,noise,kick,loop}.png
 and doc/records/datasheet_figures.txt, which names each run and gives the numbers read off the curves.
 
 RUNS (build/datasheet) holds signoff sim's output folders:
     samples/spec/ratio/CORNER_sample_N   ratio, 30 mismatch samples at each locked corner
     nominal/spec/BENCH/CORNER            ratio, curves and kick at each locked corner, nominal
+    noise/spec/noise/CORNER              noise at each locked corner, nominal, with noise/spec/values.csv
     stab/spec/stab/tt                    stab at tt
 Everything is transistor-level: the cells from their schematics, the mirror from its extracted
 layout (capacitance only). Each run's operating-point guards must be silent and whole."""
 
 import cmath
+import csv
 import math
 import re
 import subprocess
@@ -19,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import figures  # noqa: E402
 import loopgain  # noqa: E402
+import noise  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 OUTPUTS = {"out_s": "OUT_S", "out_r": "OUT_R"}  # the curves deck's names
@@ -29,7 +32,17 @@ ADC_CAPACITANCE = 2e-12
 SETTLE_BAND = 1e-3  # the kick row's 0.1 %
 SETTLE_LIMIT_NS = 400.0
 PSRR_LIMITS = {1e5: 40.0, 1e6: 30.0}  # locked rows, dB
-NOISE_BANDS = [(10, 1e4), (1e4, 1e6), (1e6, 1e9)]  # Hz, for the share of each
+PSRR_10M = (1e7, 30.0)  # row psrr_10mhz: Hz, dB
+PSRR_FLOOR = 20.0  # row psrr_floor, dB, over bench psrr's span
+PSRR_SPAN = figures.PSRR_SPAN  # Hz
+READING_NOISE_LIMIT = 0.05  # row reading_noise, %
+NOISE_BANDS = [(10, 1e4), (1e4, 1e6), (1e6, 1e7), (1e7, 1e8), (1e8, 1e9)]  # Hz, OUT_S's noise in each
+# the strip's sensitivity, d(ln RS)/dT = R_BODY30 (TC1 + 2 TC2 (T - 30)) / RS(T) (doc/datasheet.md, ratio
+# error in degrees): the kit's body coefficients about 30 C, the typical cell's heads and body from the model
+KIT_TC1 = 5.14e-4  # 1/K
+KIT_TC2 = 1.22e-6  # 1/K^2
+STRIP_RANGE = (0, 110)  # C
+CELL_PARAMETERS = ROOT / "model" / "params" / "nanrtd_params_tt.sv"
 
 
 class DatasheetError(Exception):
@@ -103,19 +116,65 @@ def response(path):
     return freqs, values
 
 
-def noise_records(text):
-    """{output: integrated output noise in V rms} from the 'rec noise OUTPUT VALUE' lines."""
+def printed(path):
+    """{name: value} of the 'name = value' lines that a bench's post script printed (post.log); its comment
+    lines start with '*'."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path}: missing")
     found = {}
-    for fields in figures.records(text, "noise"):
-        if len(fields) != 2 or fields[0] not in OUTPUTS or fields[0] in found:
-            raise DatasheetError(f"rec noise: {' '.join(fields)}")
-        (value,) = figures.numbers(fields[1:], 1, "rec noise")
-        if value <= 0:
-            raise DatasheetError(f"rec noise: {fields[0]} has no noise")
-        found[fields[0]] = value
-    if set(found) != set(OUTPUTS):
-        raise DatasheetError(f"noise records for {sorted(found)}, not out_s and out_r")
+    for number, line in enumerate(Path(path).read_text(errors="replace").split("\n"), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or words[0] in found:
+            raise DatasheetError(f"{Path(path).name}:{number}: not a figure: {line.strip()[:80]}")
+        try:
+            (found[words[0]],) = figures.numbers(words[2:], 1, f"{Path(path).name}:{number}")
+        except figures.BenchError as error:
+            raise DatasheetError(str(error)) from None
+    if not found:
+        raise DatasheetError(f"{path}: no figure")
     return found
+
+
+def row_values(path, row):
+    """{where: value} of one row in the values.csv that signoff sim leaves; a run that it voided has none."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path}: missing")
+    table = list(csv.reader(Path(path).read_text(errors="replace").splitlines()))
+    if not table or table[0][:3] != ["row", "where", "value"]:
+        raise DatasheetError(f"{path}: not signoff's values.csv")
+    found = {}
+    for number, fields in enumerate(table[1:], 2):
+        if not fields or fields[0] != row:
+            continue
+        if len(fields) < 3 or fields[1] in found:
+            raise DatasheetError(f"{Path(path).name}:{number}: {','.join(fields)[:80]}")
+        try:
+            (found[fields[1]],) = figures.numbers(fields[2:3], 1, f"{Path(path).name}:{number}")
+        except figures.BenchError as error:
+            raise DatasheetError(str(error)) from None
+    return found
+
+
+def cell_parameters(path=CELL_PARAMETERS):
+    """(R_HEADS, R_BODY30) in Ohm from a generated parameter package of the model."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path}: missing")
+    text = Path(path).read_text(errors="replace")
+    values = []
+    for name in ("R_HEADS", "R_BODY30"):
+        match = re.findall(rf"(?m)^\s*parameter\s+real\s+{name}\s*=\s*([^;\s]+)\s*;", text)
+        if len(match) != 1:
+            raise DatasheetError(f"{path}: {len(match)} values of {name}")
+        try:
+            (value,) = figures.numbers(match, 1, name)
+        except figures.BenchError as error:
+            raise DatasheetError(str(error)) from None
+        if value <= 0:
+            raise DatasheetError(f"{path}: {name} = {value:g}")
+        values.append(value)
+    return tuple(values)
 
 
 # MEASUREMENTS
@@ -164,21 +223,50 @@ def impedance(values, injected=1.0):
     return [abs(value / injected) for value in values]
 
 
-def integrated_noise(freqs, densities, low=None, high=None):
-    """rms of a density in V/sqrt(Hz) over the sweep, or over its points from low to high Hz; trapezoids in
-    power on a linear frequency axis."""
-    if len(freqs) != len(densities) or any(later <= earlier for earlier, later in zip(freqs, freqs[1:])):
-        raise DatasheetError("the noise sweep does not rise")
-    if any(density < 0 or not math.isfinite(density) for density in densities):
-        raise DatasheetError("a noise density is negative or not finite")
-    if low is not None or high is not None:
-        low, high = (freqs[0] if low is None else low), (freqs[-1] if high is None else high)
-        inside = [(f, d) for f, d in zip(freqs, densities) if low * (1 - 1e-9) <= f <= high * (1 + 1e-9)]
-        freqs, densities = [f for f, _ in inside], [d for _, d in inside]
-    if len(freqs) < 2:
-        raise DatasheetError("fewer than two noise points in the band")
-    power = sum((f2 - f1) * (d1 * d1 + d2 * d2) / 2 for f1, f2, d1, d2 in zip(freqs, freqs[1:], densities, densities[1:]))
-    return math.sqrt(power)
+def least_rejection(freqs, db, span=PSRR_SPAN):
+    """(least PSRR in dB, its frequency) over the sweep's points within span, which the sweep must cover."""
+    if len(freqs) != len(db) or len(freqs) < 2:
+        raise DatasheetError("a PSRR sweep of unequal or too few columns")
+    if freqs[0] > span[0] * (1 + 1e-6) or freqs[-1] < span[1] * (1 - 1e-6):
+        raise DatasheetError(f"the PSRR sweep runs {freqs[0]:g} to {freqs[-1]:g} Hz, not {span[0]:g} to {span[1]:g} Hz")
+    inside = [(value, f) for f, value in zip(freqs, db) if span[0] * (1 - 1e-6) <= f <= span[1] * (1 + 1e-6)]
+    if not all(math.isfinite(value) for value, _ in inside):
+        raise DatasheetError("a PSRR value is not finite")
+    return min(inside)
+
+
+def strip_sensitivity(celsius, heads, body30, tc1=KIT_TC1, tc2=KIT_TC2):
+    """d(ln RS)/dT in 1/K of the strip at celsius: the body's coefficients about 30 C, the heads flat."""
+    dt = celsius - 30.0
+    resistance = heads + body30 * (1 + tc1 * dt + tc2 * dt * dt)
+    if resistance <= 0:
+        raise DatasheetError(f"the strip's resistance at {celsius:g} C comes out {resistance:g} Ohm")
+    return body30 * (tc1 + 2 * tc2 * dt) / resistance
+
+
+def least_sensitivity(heads, body30, tc1=KIT_TC1, tc2=KIT_TC2):
+    """(the strip's least sensitivity in 1/K over its range, at whole degrees, and its temperature)."""
+    return min((strip_sensitivity(t, heads, body30, tc1, tc2), t) for t in range(STRIP_RANGE[0], STRIP_RANGE[1] + 1))
+
+
+def in_kelvin(pct, sensitivity):
+    """A ratio's error or noise in % as kelvin of strip, at a sensitivity in 1/K."""
+    if sensitivity <= 0:
+        raise DatasheetError(f"a strip sensitivity of {sensitivity:g}/K")
+    return pct / (100 * sensitivity)
+
+
+def band_powers(freqs, power):
+    """OUT_S's noise power in V^2 over each of NOISE_BANDS and over the reading's whole band, through the
+    noise bench's own integral; the sweep's written ends stand for the band's within 1e-9."""
+    low, high = max(noise.BAND[0], freqs[0]), min(noise.BAND[1], freqs[-1])
+    if low > noise.BAND[0] * (1 + 1e-9) or high < noise.BAND[1] * (1 - 1e-9):
+        raise DatasheetError(f"the noise sweep runs {freqs[0]:g} to {freqs[-1]:g} Hz, not over the reading's band")
+    bands = [noise.integral(freqs, power, max(a, low), min(b, high)) for a, b in NOISE_BANDS]
+    total = noise.integral(freqs, power, low, high)
+    if total <= 0 or abs(sum(bands) / total - 1) > 1e-9:
+        raise DatasheetError(f"the bands' noise, {sum(bands):g} V^2, is not the whole band's {total:g} V^2")
+    return bands, total
 
 
 def kt_c_noise(capacitance, celsius):
@@ -274,27 +362,60 @@ def ratio_runs(runs):
 
 
 def curves_runs(runs):
-    """{corner: {'psrr'|'zout'|'noise': {output: ...}}} from the curves deck at each corner."""
+    """{corner: {'psrr'|'zout'|'psrr_least'|'psrr_10m': {output: ...}}} from the curves deck at each corner."""
     found = {}
     for corner in CORNERS:
         folder = Path(runs) / "nominal" / "spec" / "curves" / corner
         text = run_log(folder)
         trusted(text, 2, 2)
-        totals = noise_records(text)
-        entry = {"folder": folder, "psrr": {}, "zout": {}, "noise": {}}
+        entry = {"folder": folder, "psrr": {}, "zout": {}, "psrr_least": {}, "psrr_10m": {}}
         for output in OUTPUTS:
             freqs, values = response(folder / f"psrr_{output}.dat")
-            entry["psrr"][output] = (freqs, psrr_db(values))
+            db = psrr_db(values)
+            entry["psrr"][output] = (freqs, db)
+            entry["psrr_least"][output] = least_rejection(freqs, db)
+            entry["psrr_10m"][output] = log_at(freqs, db, PSRR_10M[0])
             freqs, values = response(folder / f"zout_{output}.dat")
             entry["zout"][output] = (freqs, impedance(values))
-            freqs, (density,) = figures.table(folder / f"noise_{output}.dat", 1)
-            check = integrated_noise(freqs, density)
-            if abs(check / totals[output] - 1) > 0.05:
-                raise DatasheetError(f"{corner} {output}: ngspice's total {totals[output]:g} V against "
-                                     f"{check:g} V from its density")
-            entry["noise"][output] = (freqs[0], freqs[-1], totals[output],
-                                      [integrated_noise(freqs, density, low, high) for low, high in NOISE_BANDS])
         found[corner] = entry
+    return found
+
+
+# the figures that benches/lib/noise.py prints, recomputed here, against its post.log
+PRINTED_AGREES = 1e-6
+
+
+def noise_run(folder, row_value):
+    """One run of the noise bench, measured again through benches/lib/noise.py's own functions: its figures,
+    which must be those that its post printed and, for the reading, the row's value that signoff kept; the
+    spectra in V^2/Hz (OUT_S, OUT_R, OUT_S - OUT_R and the common part); OUT_S's power in each band."""
+    text = run_log(folder)
+    trusted(text, 1, 1)
+    values, _ = noise.reading(text, folder)
+    shown = printed(Path(folder) / "post.log")
+    if set(shown) != set(values):
+        raise DatasheetError(f"{folder}: post.log prints {sorted(shown)}, the noise bench {sorted(values)}")
+    for name, value in values.items():
+        if abs(shown[name] - value) > PRINTED_AGREES * max(abs(value), abs(shown[name])):
+            raise DatasheetError(f"{folder}: {name} is {value:.9g} from the files, {shown[name]:.9g} in post.log")
+    if abs(row_value - values["reading_noise_pct"]) > PRINTED_AGREES * values["reading_noise_pct"]:
+        raise DatasheetError(f"{folder}: reading_noise is {row_value:.9g} in values.csv, "
+                             f"{values['reading_noise_pct']:.9g} from the files")
+    freqs, powers = noise.spectra(folder)
+    powers["common"] = noise.common_part(powers)
+    bands, total = band_powers(freqs, powers["out_s"])
+    return {"folder": folder, "values": values, "freqs": freqs, "powers": powers, "bands": bands, "total": total}
+
+
+def noise_runs(runs):
+    """{corner: noise_run} at each locked corner, each run's reading kept by signoff (values.csv)."""
+    root = Path(runs) / "noise" / "spec"
+    kept = row_values(root / "values.csv", "reading_noise")
+    found = {}
+    for corner in CORNERS:
+        if corner not in kept:
+            raise DatasheetError(f"{root / 'values.csv'}: no reading_noise at {corner}, so signoff voided that run")
+        found[corner] = noise_run(root / "noise" / corner, kept[corner])
     return found
 
 
@@ -350,7 +471,9 @@ def draw_ratio(path, ratio, source):
     finish(plt, figure, path, source)
 
 
-def draw_bode(path, curves, key, ylabel, title, source, log_y=False, limits=None):
+def draw_bode(path, curves, key, ylabel, title, source, log_y=False, limits=None, rows=None):
+    """Each output's curve at the three corners; limits: {frequency: the locked rows' least value}; rows:
+    the project's rows, (floor over span, (frequency, least value))."""
     plt = pyplot()
     figure, axes = plt.subplots(1, 2, figsize=(6, 4), sharey=True)
     for axis, output in zip(axes, OUTPUTS):
@@ -358,15 +481,63 @@ def draw_bode(path, curves, key, ylabel, title, source, log_y=False, limits=None
             freqs, values = curves[corner][key][output]
             axis.plot(freqs, values, color=COLOURS[corner], label=corner)
         for f, limit in (limits or {}).items():
-            axis.plot([f], [limit], "kv", ms=5, label="limit" if f == min(limits) else None)
+            axis.plot([f], [limit], "kv", ms=5, label="locked rows" if f == min(limits) else None)
+        if rows:
+            (floor, span), (f, limit) = rows
+            axis.plot(span, [floor, floor], color="#9467bd", lw=1, ls="--", label=f"psrr_floor, {floor:g} dB")
+            axis.plot([f], [limit], "v", color="#9467bd", ms=5, label=f"psrr_10mhz, {limit:g} dB")
         axis.set_xscale("log")
         if log_y:
             axis.set_yscale("log")
         axis.set_xlabel("frequency (Hz)")
         axis.set_title(OUTPUTS[output])
     axes[0].set_ylabel(ylabel)
-    axes[0].legend(loc="best")
+    axes[0].legend(loc="lower left")
     figure.suptitle(title, fontsize=9)
+    finish(plt, figure, path, source)
+
+
+def draw_noise(path, runs, sensitivity, source):
+    """Left, the densities at tt (full lines) and the other corners (thin, dashed and dotted); right, the
+    reading's noise at each corner against the row."""
+    from matplotlib.lines import Line2D
+
+    plt = pyplot()
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 4.2), gridspec_kw={"width_ratios": [2.6, 1]})
+    curves = (("out_s", "#1f77b4", "OUT_S"), ("out_sr", "#d62728", "OUT_S - OUT_R, both buffers' own"),
+              ("common", "#2ca02c", "common part, sqrt(S_c)"))
+    styles = {"tt": ("-", 1.4), "ss_cold": ("--", 0.8), "ff_hot": (":", 0.9)}
+    for corner in CORNERS:
+        freqs = runs[corner]["freqs"]
+        for key, colour, _ in curves:
+            # sqrt(S_c) breaks where S_c <= 0, outputs anticorrelated
+            density = [1e9 * math.sqrt(p) if p > 0 else math.nan for p in runs[corner]["powers"][key]]
+            left.plot(freqs, density, color=colour, ls=styles[corner][0], lw=styles[corner][1])
+    left.set_xscale("log")
+    left.set_yscale("log")
+    left.set_ylim(bottom=0.1)
+    left.set_xlabel("frequency (Hz)")
+    left.set_ylabel("noise density (nV/rtHz)")
+    left.set_title("Each output on its own closed sampling network")
+    handles = [Line2D([], [], color=colour, label=label) for _, colour, label in curves]
+    handles += [Line2D([], [], color="0.3", ls=style, lw=width, label=corner) for corner, (style, width) in styles.items()]
+    left.legend(handles=handles, loc="lower left")
+
+    pct = [runs[corner]["values"]["reading_noise_pct"] for corner in CORNERS]
+    right.bar(range(len(CORNERS)), pct, color="0.65", width=0.6)
+    for n, value in enumerate(pct):
+        right.annotate(f"{value:.3f} %\n{in_kelvin(value, sensitivity):.1f} K", (n, value), xytext=(0, 2),
+                       textcoords="offset points", ha="center", va="bottom", fontsize=7)
+    right.axhline(READING_NOISE_LIMIT, color="k", lw=0.8, ls="--")
+    right.annotate(f"row reading_noise, {READING_NOISE_LIMIT:g} %", (1, READING_NOISE_LIMIT), xytext=(0, 3),
+                   textcoords="offset points", ha="center", va="bottom", fontsize=7,
+                   bbox={"boxstyle": "square,pad=0.15", "fc": "white", "ec": "none"})
+    right.set_xticks(range(len(CORNERS)))
+    right.set_xticklabels(CORNERS)
+    right.set_ylim(0, 1.3 * max(pct + [READING_NOISE_LIMIT]))
+    right.set_ylabel("rms noise of one reading's ratio (%)")
+    right.set_title("One reading, % and K of strip")
+    figure.suptitle("Output noise from .noise, 10 Hz to 1 GHz, and the noise of one OUT_S/OUT_R reading", fontsize=9)
     finish(plt, figure, path, source)
 
 
@@ -434,7 +605,7 @@ def where(folder):
     return f"bench {folder.parent.name}, {corner}, " + (f"sample {sample} (seed {seed(folder)})" if sample else "nominal")
 
 
-def text_record(ratio, curves, kicks, loop, stab_folder, state):
+def text_record(ratio, curves, noises, sensitivity, kicks, loop, stab_folder, state):
     lines = [f"# make datasheet (benches/records/datasheet.py), at {state}: transistor level, cells from their",
              "# schematics, the mirror from its extracted layout (capacitance only). Runs under build/datasheet/.",
              "",
@@ -447,20 +618,49 @@ def text_record(ratio, curves, kicks, loop, stab_folder, state):
     for corner, (error, sample) in ratio["per_corner"].items():
         lines.append(f"  worst at {corner}: sample {sample}, err_pct {error:.4f} %")
     lines += ["", "psrr.png: PSRR from AVDD, ADC switch closed on the output; zout.png: |Z| at the output in the",
-              "application, the ADC's 2 pF and the lines' capacitance included; noise: .noise of each output"]
+              "application, the ADC's 2 pF and the lines' capacitance included"]
     for corner in CORNERS:
         entry = curves[corner]
         lines.append(f"  {where(entry['folder'])}")
         for output, pin in OUTPUTS.items():
             freqs, db = entry["psrr"][output]
             zf, z = entry["zout"][output]
-            low, high, total, bands = entry["noise"][output]
-            shares = ", ".join(f"{1e6 * value:.1f} uV from {band(a)} to {band(b)}" for (a, b), value in zip(NOISE_BANDS, bands))
+            least, at = entry["psrr_least"][output]
             lines.append(f"    {pin}: PSRR {log_at(freqs, db, 1e5):.2f} dB at 100 kHz, {log_at(freqs, db, 1e6):.2f} dB at 1 MHz; "
                          f"Zout {log_at(zf, z, 1e6):.4g} Ohm at 1 MHz")
-            lines.append(f"      noise {1e6 * total:.1f} uV rms from {band(low)} to {band(high)} ({shares})")
+            lines.append(f"      PSRR {entry['psrr_10m'][output]:.2f} dB at {band(PSRR_10M[0])}, least {least:.2f} dB "
+                         f"at {band(float(f'{at:.3g}'))} over {band(PSRR_SPAN[0])} to {band(PSRR_SPAN[1])}")
+    lines += ["  (the curves deck's sweeps, 20 points a decade, read between points in dB against log frequency.",
+              f"  Rows psrr_10mhz, at least {PSRR_10M[1]:g} dB at {band(PSRR_10M[0])}, and psrr_floor, at least {PSRR_FLOOR:g} dB from "
+              f"{band(PSRR_SPAN[0])} to {band(PSRR_SPAN[1])}, are",
+              "  judged on bench psrr's own sweeps, psrr_strip.dat and psrr_ref.dat: its figures strip_10m_db, ref_10m_db,",
+              "  strip_floor_db and ref_floor_db.)",
+              "",
+              "noise.png: noise density of OUT_S, of OUT_S - OUT_R (both buffers' own noise) and of the common part",
+              "S_c = (S_S + S_R - S_D)/2, each output on its own closed sampling network; the rms noise of one reading's",
+              f"ratio OUT_S/OUT_R: the own noise whole and the common part through the {1e9 * noise.DELTA:g} ns between the two samples",
+              f"(benches/lib/noise.py; row reading_noise, at most {READING_NOISE_LIMIT:g} %)",
+              f"  in kelvin of strip at {100 * sensitivity[0]:.4f} %/K, the strip's least sensitivity from {STRIP_RANGE[0]} to "
+              f"{STRIP_RANGE[1]} C (at {sensitivity[1]} C: the kit's",
+              f"  TC1 and TC2, the tt cell's heads and body from {CELL_PARAMETERS.relative_to(ROOT)})",
+              "  out_s_uv, out_r_uv: each output; own_uv: OUT_S - OUT_R; common_uv: the common part from "
+              f"{band(noise.COMMON_BAND[0])} to",
+              f"  {band(noise.COMMON_BAND[1])}; common_reading_uv: the common part as it reaches the reading; uV rms, "
+              f"{band(noise.BAND[0])} to {band(noise.BAND[1])} unless named"]
+    for corner in CORNERS:
+        run = noises[corner]
+        values = run["values"]
+        lines.append(f"  {where(run['folder'])}")
+        lines.append(f"    reading_noise_pct {values['reading_noise_pct']:.4f} %, "
+                     f"{in_kelvin(values['reading_noise_pct'], sensitivity[0]):.2f} K of strip")
+        lines.append("    " + ", ".join(f"{name} {values[name]:.1f}" for name in
+                                        ("out_s_uv", "out_r_uv", "own_uv", "common_uv", "common_reading_uv")) + " uV")
+        lines.append("    OUT_S by band, uV rms and share of its power: " + ", ".join(
+            f"{band(a)} to {band(b)} {1e6 * math.sqrt(power):.1f} ({100 * power / run['total']:.1f} %)"
+            for (a, b), power in zip(NOISE_BANDS, run["bands"])))
     lines += [f"  kT/C of the ADC's {ADC_CAPACITANCE * 1e12:g} pF at 27 C: {1e6 * kt_c_noise(ADC_CAPACITANCE, 27):.2f} uV rms",
-              "  (the noise is an estimate from .noise at the operating point: ngspice has no periodic noise analysis)",
+              "  (an estimate from .noise at the operating point, the poly resistors' thermal noise in it: ngspice has",
+              "  no periodic noise analysis)",
               "", "kick.png: the sampling capacitor after it connects, settling to 0.1 % (row limit 400 ns)"]
     for corner in CORNERS:
         folder, curves_ = kicks[corner]
@@ -481,6 +681,8 @@ def main(argv):
     kicks = kick_runs(runs)
     stab_folder = runs / "stab" / "spec" / "stab" / "tt"
     loop = least_margin(stab_folder)
+    noises = noise_runs(runs)
+    sensitivity = least_sensitivity(*cell_parameters())
     state = commit()
     transistors = f"transistors, schematic cells, extracted mirror; make datasheet at {state}"
     corner, sample = ratio["worst_key"]
@@ -488,14 +690,18 @@ def main(argv):
                f"signoff sim ratio: tt nominal; {corner} sample {sample} (seed {ratio['worst_seed']}), the largest err_pct "
                f"of 30 samples at each of tt, ss_cold, ff_hot\n{transistors}")
     draw_bode(plots / "psrr.png", curves, "psrr", "PSRR (dB)", "Supply rejection from AVDD, ADC switch closed on the output",
-              f"signoff sim curves, nominal; {transistors}", limits=PSRR_LIMITS)
+              f"signoff sim curves, nominal; {transistors}", limits=PSRR_LIMITS,
+              rows=((PSRR_FLOOR, PSRR_SPAN), PSRR_10M))
     draw_bode(plots / "zout.png", curves, "zout", "|Z| (Ohm)",
               "Output impedance in the application, ADC switch closed (its 2 pF and the wires included)",
               f"signoff sim curves, nominal; {transistors}", log_y=True)
+    draw_noise(plots / "noise.png", noises, sensitivity[0],
+               f"signoff sim noise, nominal (noise_out_s.dat, noise_out_r.dat, noise_out_sr.dat; benches/lib/noise.py); "
+               f"K of strip at {100 * sensitivity[0]:.4f} %/K\n{transistors}")
     draw_kick(plots / "kick.png", kicks, f"signoff sim kick, nominal (kick.dat); {transistors}")
     draw_loop(plots / "loop.png", loop, f"signoff sim stab, tt nominal ({loop[0]}, loopgain.py); {transistors}")
     record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text(text_record(ratio, curves, kicks, loop, stab_folder, state))
+    record.write_text(text_record(ratio, curves, noises, sensitivity, kicks, loop, stab_folder, state))
     print(record.read_text(), end="")
 
 
