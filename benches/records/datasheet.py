@@ -492,7 +492,12 @@ def draw_bode(path, curves, key, ylabel, title, source, log_y=False, limits=None
         axis.set_xlabel("frequency (Hz)")
         axis.set_title(OUTPUTS[output])
     axes[0].set_ylabel(ylabel)
-    axes[0].legend(loc="lower left")
+    # the corners on the left, the limits on the right, each where its panel's curves leave room
+    handles, labels = axes[0].get_legend_handles_labels()
+    for axis, wanted, place in ((axes[0], True, "upper right" if limits or rows else "best"), (axes[1], False, "lower left")):
+        chosen = [(handle, label) for handle, label in zip(handles, labels) if (label in CORNERS) == wanted]
+        if chosen:
+            axis.legend(*zip(*chosen), loc=place)
     figure.suptitle(title, fontsize=9)
     finish(plt, figure, path, source)
 
