@@ -16,13 +16,15 @@ SAMPLE = """* Intermediate Transient Solution
 .ic v(b_inn_s) = 0.315
 .ic v(g_inn_s) = 0
 .ic v(xpref.dr) = 0.70
+.ic v(pmis) = 0.32
+.ic v(pstrip_f) = 0.32
 """
 
 
 def test_split_keeps_circuit_nodes_and_drops_driven_inner_and_break_nodes():
     top, probed = nodesets.split(nodesets.read(SAMPLE))
     assert top == {"xdut.vgl": 0.648669, "out_s": 0.315}
-    assert probed == {"pvgl": 0.648669, "xpref.dr": 0.70}
+    assert probed == {"pvgl": 0.648669, "xpref.dr": 0.70, "pstrip_f": 0.32}  # pmis is pstrip_f through an ammeter
 
 
 def test_deck_writes_nodesets_in_order():

@@ -1,7 +1,7 @@
 * Nodesets of the stability bench's probed copy, written by benches/lib/nodesets.py (make nodesets) from the operating
 * point at ss_cold, code 8: a starting point only, each bench guards the state it reaches.
-.nodeset v(pccx_r)=0.566767
-.nodeset v(pccx_s)=0.566765
+.nodeset v(pccx_r)=0.566772
+.nodeset v(pccx_s)=0.56677
 .nodeset v(peao)=0.661588
 .nodeset v(pfbd_r)=0.316669
 .nodeset v(pfbd_s)=0.316813
@@ -26,40 +26,44 @@
 .nodeset v(pvgl)=0.661588
 .nodeset v(pvs)=0.188727
 .nodeset v(pvsr)=0.188727
-.nodeset v(px_r)=0.566767
-.nodeset v(px_s)=0.566765
-.nodeset v(xpbufr.dd)=0.550939
-.nodeset v(xpbufr.gn)=0.551998
-.nodeset v(xpbufr.gp)=0.69137
+.nodeset v(px_r)=0.566772
+.nodeset v(px_s)=0.56677
+.nodeset v(xpbufr.dd)=0.553108
+.nodeset v(xpbufr.gn)=0.554584
+.nodeset v(xpbufr.gp)=0.687823
+.nodeset v(xpbufr.inpf)=0.31662
 .nodeset v(xpbufr.nb)=0.641948
-.nodeset v(xpbufr.pd)=0.543071
+.nodeset v(xpbufr.pd)=0.514596
 .nodeset v(xpbufr.t1)=0.981915
-.nodeset v(xpbufr.td)=1.03724
-.nodeset v(xpbufr.tu)=0.958174
-.nodeset v(xpbufr.u1)=0.538909
-.nodeset v(xpbufr.u2)=0.537139
+.nodeset v(xpbufr.td)=0.968612
+.nodeset v(xpbufr.tu)=0.991441
+.nodeset v(xpbufr.u1)=0.563822
+.nodeset v(xpbufr.u2)=0.561762
 .nodeset v(xpbufr.xd)=0.560286
-.nodeset v(xpbufr.xrm.rb)=0.69137
-.nodeset v(xpbufr.xrz.rb)=0.566767
-.nodeset v(xpbufr.y)=0.314227
-.nodeset v(xpbufr.zc)=0.566767
-.nodeset v(xpbufr.zm)=0.69137
-.nodeset v(xpbufs.dd)=0.550938
-.nodeset v(xpbufs.gn)=0.551997
-.nodeset v(xpbufs.gp)=0.691364
+.nodeset v(xpbufr.xrf.rb)=0.31662
+.nodeset v(xpbufr.xrm.rb)=0.687823
+.nodeset v(xpbufr.xrz.rb)=0.566772
+.nodeset v(xpbufr.y)=0.313842
+.nodeset v(xpbufr.zc)=0.566772
+.nodeset v(xpbufr.zm)=0.687823
+.nodeset v(xpbufs.dd)=0.553107
+.nodeset v(xpbufs.gn)=0.554583
+.nodeset v(xpbufs.gp)=0.687818
+.nodeset v(xpbufs.inpf)=0.316763
 .nodeset v(xpbufs.nb)=0.641948
-.nodeset v(xpbufs.pd)=0.543072
+.nodeset v(xpbufs.pd)=0.514597
 .nodeset v(xpbufs.t1)=0.982058
-.nodeset v(xpbufs.td)=1.03737
-.nodeset v(xpbufs.tu)=0.958314
-.nodeset v(xpbufs.u1)=0.538908
-.nodeset v(xpbufs.u2)=0.537138
+.nodeset v(xpbufs.td)=0.968748
+.nodeset v(xpbufs.tu)=0.991581
+.nodeset v(xpbufs.u1)=0.563822
+.nodeset v(xpbufs.u2)=0.561761
 .nodeset v(xpbufs.xd)=0.560286
-.nodeset v(xpbufs.xrm.rb)=0.691364
-.nodeset v(xpbufs.xrz.rb)=0.566765
-.nodeset v(xpbufs.y)=0.314371
-.nodeset v(xpbufs.zc)=0.566765
-.nodeset v(xpbufs.zm)=0.691364
+.nodeset v(xpbufs.xrf.rb)=0.316763
+.nodeset v(xpbufs.xrm.rb)=0.687818
+.nodeset v(xpbufs.xrz.rb)=0.56677
+.nodeset v(xpbufs.y)=0.313985
+.nodeset v(xpbufs.zc)=0.56677
+.nodeset v(xpbufs.zm)=0.687818
 .nodeset v(xpref.dm)=0.644663
 .nodeset v(xpref.dr)=0.700696
 .nodeset v(xpref.drx)=0.174569

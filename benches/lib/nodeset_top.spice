@@ -14,39 +14,43 @@
 .nodeset v(xdut.vbp)=0.188727
 .nodeset v(xdut.vgl)=0.661588
 .nodeset v(xdut.vs)=0.188727
-.nodeset v(xdut.xbufr.dd)=0.550939
-.nodeset v(xdut.xbufr.gn)=0.551998
-.nodeset v(xdut.xbufr.gp)=0.69137
+.nodeset v(xdut.xbufr.dd)=0.553108
+.nodeset v(xdut.xbufr.gn)=0.554584
+.nodeset v(xdut.xbufr.gp)=0.687823
+.nodeset v(xdut.xbufr.inpf)=0.31662
 .nodeset v(xdut.xbufr.nb)=0.641948
-.nodeset v(xdut.xbufr.pd)=0.543071
+.nodeset v(xdut.xbufr.pd)=0.514596
 .nodeset v(xdut.xbufr.t1)=0.981915
-.nodeset v(xdut.xbufr.td)=1.03724
-.nodeset v(xdut.xbufr.tu)=0.958174
-.nodeset v(xdut.xbufr.u1)=0.538908
-.nodeset v(xdut.xbufr.u2)=0.537139
+.nodeset v(xdut.xbufr.td)=0.968612
+.nodeset v(xdut.xbufr.tu)=0.991441
+.nodeset v(xdut.xbufr.u1)=0.563822
+.nodeset v(xdut.xbufr.u2)=0.561762
 .nodeset v(xdut.xbufr.xd)=0.560286
-.nodeset v(xdut.xbufr.xrm.rb)=0.69137
-.nodeset v(xdut.xbufr.xrz.rb)=0.566767
-.nodeset v(xdut.xbufr.y)=0.314227
-.nodeset v(xdut.xbufr.zc)=0.566767
-.nodeset v(xdut.xbufr.zm)=0.69137
-.nodeset v(xdut.xbufs.dd)=0.550938
-.nodeset v(xdut.xbufs.gn)=0.551997
-.nodeset v(xdut.xbufs.gp)=0.691364
+.nodeset v(xdut.xbufr.xrf.rb)=0.31662
+.nodeset v(xdut.xbufr.xrm.rb)=0.687823
+.nodeset v(xdut.xbufr.xrz.rb)=0.566772
+.nodeset v(xdut.xbufr.y)=0.313842
+.nodeset v(xdut.xbufr.zc)=0.566772
+.nodeset v(xdut.xbufr.zm)=0.687823
+.nodeset v(xdut.xbufs.dd)=0.553107
+.nodeset v(xdut.xbufs.gn)=0.554583
+.nodeset v(xdut.xbufs.gp)=0.687818
+.nodeset v(xdut.xbufs.inpf)=0.316763
 .nodeset v(xdut.xbufs.nb)=0.641948
-.nodeset v(xdut.xbufs.pd)=0.543072
+.nodeset v(xdut.xbufs.pd)=0.514597
 .nodeset v(xdut.xbufs.t1)=0.982058
-.nodeset v(xdut.xbufs.td)=1.03737
-.nodeset v(xdut.xbufs.tu)=0.958314
-.nodeset v(xdut.xbufs.u1)=0.538908
-.nodeset v(xdut.xbufs.u2)=0.537138
+.nodeset v(xdut.xbufs.td)=0.968748
+.nodeset v(xdut.xbufs.tu)=0.991581
+.nodeset v(xdut.xbufs.u1)=0.563822
+.nodeset v(xdut.xbufs.u2)=0.561761
 .nodeset v(xdut.xbufs.xd)=0.560286
-.nodeset v(xdut.xbufs.xrm.rb)=0.691364
-.nodeset v(xdut.xbufs.xrz.rb)=0.566765
-.nodeset v(xdut.xbufs.y)=0.314371
-.nodeset v(xdut.xbufs.zc)=0.566765
-.nodeset v(xdut.xbufs.zm)=0.691364
-.nodeset v(xdut.xr)=0.566767
+.nodeset v(xdut.xbufs.xrf.rb)=0.316763
+.nodeset v(xdut.xbufs.xrm.rb)=0.687818
+.nodeset v(xdut.xbufs.xrz.rb)=0.56677
+.nodeset v(xdut.xbufs.y)=0.313985
+.nodeset v(xdut.xbufs.zc)=0.56677
+.nodeset v(xdut.xbufs.zm)=0.687818
+.nodeset v(xdut.xr)=0.566772
 .nodeset v(xdut.xref.dm)=0.644663
 .nodeset v(xdut.xref.dr)=0.700696
 .nodeset v(xdut.xref.drx)=0.174569
@@ -157,7 +161,7 @@
 .nodeset v(xdut.xrref.xr1.rb)=0.218171
 .nodeset v(xdut.xrref.xr2.rb)=0.112631
 .nodeset v(xdut.xrref.xr3.rb)=0.0070908
-.nodeset v(xdut.xs)=0.566765
+.nodeset v(xdut.xs)=0.56677
 .nodeset v(xrs.n1)=0.211223
 .nodeset v(xrs.n2)=0.105683
 .nodeset v(xrs.xr1.rb)=0.218314

@@ -5,7 +5,8 @@ iterations; from these nodesets it takes about 30 at every corner. They are take
 corner: from the typical point the slow, cold one still needs the stepping. They are only a starting point: ngspice releases
 every node after the first iterations, and each bench still guards the state it reaches. Left out:
 the mirror's inner nets, whose names follow its extracted layout, and every node that a source or a
-range pin drives, which a bench moves; and the probed copy's loop breaks (b_*, g_*): with a nodeset
+range pin drives, which a bench moves; the probed copy's ammeter ends at the mirror's outputs;
+and the probed copy's loop breaks (b_*, g_*): with a nodeset
 on a break's injection node, ngspice's HSPICE mode gave AC sweeps of the main loop that were noise
 above 1 MHz."""
 
@@ -20,6 +21,9 @@ TOP = ("xdut.", "xrs.")
 TOP_NETS = {"strip_f", "strip_s", "tf", "tb", "tr", "out_s", "out_r"}
 PROBED = ("xpref.", "xpbufs.", "xpbufr.", "xprs.", "xprref.", "p")
 SKIPPED = ("xdut.xmir.", "xpmir.", "xadc.", "xpadc.", "g_", "b_")
+# the probed copy's mirror outputs, each tied by a 0 V ammeter to pstrip_f or pir: nodesets on
+# both ends of one source made the operating point singular at ss_cold (records bench stab_inp)
+TIED = {"pmis", "pmir"}
 
 
 class NodesetError(Exception):
@@ -47,7 +51,7 @@ def split(nodes):
     """(top, probed): the nodes of each circuit that get a nodeset."""
     top, probed = {}, {}
     for node, volts in nodes.items():
-        if node in DRIVEN or node.startswith(SKIPPED):
+        if node in DRIVEN or node in TIED or node.startswith(SKIPPED):
             continue
         if node.startswith(TOP) or node in TOP_NETS:
             top[node] = volts

@@ -267,3 +267,10 @@ under 0.1 % of the output current. The buffer's input filter put 3.2 pF on each 
 headroom (mirror_headroom, signoff run). The bench now reads the mirror's own output currents
 through 0 V sources at the probed copy's mirror outputs (tests/test_probed.py treats them as
 wire): 0.439 V at ff_hot, 1.62 V, against 0.433 V before the filter (headroom, signoff sim).
+
+## Nodesets on both ends of the headroom bench's ammeters
+After the probed copy gained 0 V sources at the mirror's outputs, `make nodesets` wrote a nodeset
+on each end of both (pmis and pstrip_f, pmir and pir). The records bench stab_inp, which holds
+the top and the probed copy together under KLU, then found no operating point at ss_cold
+(singular matrix near pvbp). nodesets.py now leaves the ammeters' mirror ends out; stab_inp
+converges there again (76.1 deg, signoff sim).
