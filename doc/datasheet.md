@@ -8,9 +8,10 @@ ratio. The current, the sheet resistance and most of their drift cancel in that 
 strip's temperature follows from RS/RREF and the res_high_po body's coefficients.
 
 Each buffer ends in a class-AB common-source pair driven in local feedback by two complementary
-error amplifiers, with keepers on both gates. Its closed-loop output impedance stays low to
-1 MHz and beyond, so supply ripple from the core logic and the ADC's kickback do not sit on the
-sample.
+error amplifiers, with keepers on both gates. Inside its loops its closed-loop output impedance is
+a few tens of mOhm, so the ADC's kickback does not sit on the sample; above them the output
+devices' gates are held to their own rails, so supply ripple from the core logic is rejected by
+27 dB or more up to 1 GHz.
 
 ## Applications
 
@@ -72,26 +73,30 @@ schematics with estimated wire loads, unless its source says otherwise.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| ratio error before trim | 25 mV of 100 kHz ripple on AVDD, mismatch | 0.034 | 0.29 | 0.77 | % | bench ratio |
-| ratio error after a one-point correction at 27 C | same | 0.022 | 0.043 | 0.079 | % | bench ratio |
-| ratio error in the whole channel, as sampled by the ADC | from power-up, ripple, no mismatch | 0.061 | 0.072 | 0.073 | % | bench channel |
+| ratio error before trim | 25 mV of 100 kHz ripple on AVDD, mismatch | 0.041 | 0.26 | 0.91 | % | bench ratio |
+| ratio error after a one-point correction at 27 C | same | 0.023 | 0.043 | 0.077 | % | bench ratio |
+| ratio error in the whole channel, as sampled by the ADC | from power-up, ripple, no mismatch | 0.061 | 0.074 | 0.074 | % | bench channel |
 | PSRR, AVDD to OUT_S | 100 kHz, ADC switch closed | 48.8 | 52.0 | 53.9 | dB | bench psrr |
-| PSRR, AVDD to OUT_R | 100 kHz | 49.0 | 52.3 | 54.2 | dB | bench psrr |
-| PSRR, AVDD to OUT_S | 1 MHz | 46.5 | 47.5 | 52.0 | dB | bench psrr |
-| PSRR, AVDD to OUT_R | 1 MHz | 49.1 | 50.7 | 58.9 | dB | bench psrr |
-| kick recovery to 0.1 % on the sampling capacitor, OUT_S | discharged 2 pF connects | 124 | 157 | 182 | ns | bench kick |
-| kick recovery to 0.1 %, OUT_R | same | 116 | 146 | 175 | ns | bench kick |
+| PSRR, AVDD to OUT_R | 100 kHz | 49.0 | 52.2 | 54.2 | dB | bench psrr |
+| PSRR, AVDD to OUT_S | 1 MHz | 44.5 | 44.5 | 45.0 | dB | bench psrr |
+| PSRR, AVDD to OUT_R | 1 MHz | 46.6 | 46.6 | 47.1 | dB | bench psrr |
+| PSRR, AVDD to OUT_S | 10 MHz | 31.8 | 34.6 | 39.5 | dB | bench psrr |
+| PSRR, AVDD to OUT_R | 10 MHz | 31.4 | 34.1 | 38.9 | dB | bench psrr |
+| PSRR, AVDD to each output, least | 10 kHz to 1 GHz | 27.5 | 29.3 | 30.4 | dB | bench psrr |
+| kick recovery to 0.1 % on the sampling capacitor, OUT_S | discharged 2 pF connects | 153 | 184 | 214 | ns | bench kick |
+| kick recovery to 0.1 %, OUT_R | same | 151 | 182 | 212 | ns | bench kick |
 | output voltage, OUT_S and OUT_R | codes 7 to 9 | 0.303 | | 0.464 | V | bench range |
-| mirror INL, each output | codes 0 to 15, mismatch | 0.004 | 0.011 | 0.022 | LSB | bench inl |
-| mirror headroom | each code, strip at 110 C, 1.62 V | 0.433 | 0.640 | | V | bench headroom |
+| mirror INL, each output | codes 0 to 15, mismatch | 0.004 | 0.011 | 0.021 | LSB | bench inl |
+| mirror headroom | each code, strip at 110 C, 1.62 V | 0.439 | 0.652 | | V | bench headroom |
 | strip current | code 8, strip 27 C | 28.7 | 35.4 | 50.0 | uA | model, bench model |
-| supply current | code 15 | | 385 | | uA | bench idd, tt only |
-| buffer quiescent current | each buffer, mismatch | 41.7 | 70.6 | 115.6 | uA | bench ratio |
-| reference start-up to 1 % | 1 us and 1 ms ramps of AVDD | | 17.8 | 22.6 | us | bench startup |
-| phase margin, main loop | every code | 62.8 | 69.4 | 73.9 | deg | bench stab |
-| phase margin, local loops | every code, least of four | 64.9 | 65.2 | | deg | bench stab |
+| supply current | code 15 | | 441 | | uA | bench idd, tt only |
+| buffer quiescent current | each buffer, mismatch | 45.4 | 73.7 | 120.5 | uA | bench ratio |
+| reference start-up to 1 % | 1 us and 1 ms ramps of AVDD | | 17.5 | 22.6 | us | bench startup |
+| phase margin, main loop | every code | 65.2 | 71.5 | 75.9 | deg | bench stab |
+| phase margin, local loops | every code, least of four | 63.0 | 63.2 | | deg | bench stab |
 | phase margin, reference loops | amplifier and VBP loops | 59.6 | 61.2 | | deg | bench stab |
-| output noise, OUT_S and OUT_R | .noise, 10 Hz to 1 GHz, switch closed | 395 | 458 | 579 | uV rms | bench curves, estimate |
+| output noise, OUT_S and OUT_R | 10 Hz to 1 GHz, switch closed | 317 | 364 | 460 | uV rms | bench noise, estimate |
+| noise of one reading's ratio OUT_S/OUT_R | outputs sampled 600 ns apart | 0.124 | 0.133 | 0.137 | % rms | bench noise, estimate |
 | sampled noise of the ADC's 2 pF, kT/C | 27 C | | 45.5 | | uV rms | computed |
 | model against transistors, OUT_S/OUT_R ratio | code 8, strip 0 to 110 C | | 0.0003 | 0.0021 | % | bench model |
 
@@ -107,23 +112,36 @@ TC1 = 5.14e-4/K and TC2 = 1.22e-6/K² about 30 C and the heads' share of the typ
 
 | | typ | max | unit |
 |---|---|---|---|
-| before trim | 6.9 | 18.4 | K |
+| before trim | 6.1 | 21.8 | K |
 | after a one-point correction at 27 C | 1.0 | 1.9 | K |
 
-Typical is the median of 30 seeds at tt, the maximum the worst seed of 90 (ss_cold sample 24
-before trim, ss_cold sample 19 after).
+Typical is the median of 30 seeds at tt, the maximum the worst seed of 90 (ss_cold sample 29
+before trim, ss_cold sample 19 after). The buffer's new devices moved the mismatch draws of every
+device after the strip buffer's in netlist order, so each seed is now another sample of the same
+spread: over the 30 seeds at ss_cold the error's mean went from 0.353 to 0.340 % and its rms
+from 0.407 to 0.395 %, while the worst seed went from 0.77 to 0.91 %.
 
 ### Noise
 
-ngspice has no periodic noise analysis, so the output noise is an estimate: `.noise` at the
-operating point with the ADC switch closed, integrated from 10 Hz to 1 GHz (bench curves, make
-datasheet, nominal, `doc/records/datasheet_figures.txt`). At tt each output carries 458 uV rms:
-100 uV below 10 kHz, 139 uV from 10 kHz to 1 MHz and 426 uV above 1 MHz, where the buffers'
-loop gain has run out. The two outputs read nearly the same totals, which points to a common
-source such as the reference's current; how much of it the ratio cancels, with the outputs
-sampled in turn, was not analysed. Beside it, the ADC's own kT/C on 2 pF at 27 C is 45.5 uV rms.
-As a share of a 0.35 V sample the buffers' estimate is about 0.13 %, per sample, before any
-averaging by the ADC.
+ngspice has no periodic noise analysis, so the noise is an estimate: `.noise` at the operating
+point, 10 Hz to 1 GHz, each output on its own closed sampling network, the poly resistors' thermal
+noise included (bench noise; make datasheet's runs, `doc/records/datasheet_figures.txt`). The
+figure that matters is the noise of one reading: the ADC samples OUT_S and OUT_R 600 ns apart and
+divides them, so each buffer's own noise counts whole, while noise common to both outputs cancels
+only where it changes little in 600 ns, below about 30 kHz.
+
+At tt each output carries 364 uV rms. Below 10 kHz (100 uV) and from 10 kHz to 1 MHz (138 uV) it
+is the reference's current noise (its MU4, MA1, MA2 and MN2), common to both outputs. From 1 to
+10 MHz (157 uV) it is each buffer's own input and gain stages (M4, M5, M3, M1), and from 10 to
+100 MHz (277 uV, 58 % of the power) each buffer's class-AB stage: EAD's diode MDN1 through MN's
+mirror ratio and EAU's loads MUN1 to MUN4. The difference OUT_S - OUT_R carries 457 uV, the two
+buffers' own noise together; of the common part, 82 uV reaches the reading through the 600 ns.
+One reading's ratio thus carries 0.133 % rms at tt (3.2 K of strip at 0.0417 %/K), 0.124 % at
+ss_cold and 0.137 % at ff_hot, against 0.05 % (row reading_noise, unmet and pending). The ADC's
+own kT/C on 2 pF at 27 C is 45.5 uV rms. Averaging N readings divides the buffers' share by
+sqrt N.
+
+![noise](plots/noise.png)
 
 ## Typical characteristics
 
@@ -133,30 +151,35 @@ and draws them with `benches/records/datasheet.py`; the numbers read off them ar
 `doc/records/datasheet_figures.txt`.
 
 Ratio error against strip temperature at code 8, nominal at tt and at the worst of 90 mismatch
-samples (ss_cold sample 24), before trim and after a one-point correction at 27 C. The curves
+samples (ss_cold sample 29), before trim and after a one-point correction at 27 C. The curves
 leave out the supply-ripple term; the worst is picked with it.
 
 ![ratio error](plots/ratio_error.png)
 
-Supply rejection from AVDD to each output with the ADC switch closed on it. Both rows (100 kHz and
-1 MHz) hold with 6 dB or more in hand; above 2 MHz the rejection falls, to about 2 dB between
-30 and 60 MHz, where the buffers' loop gain is spent. No row covers that band.
+Supply rejection from AVDD to each output with the ADC switch closed on it. Inside the loops the
+rejection is the loops' (48.8 dB or more at 100 kHz, 44.5 dB at 1 MHz); above them MP's gate
+follows AVDD through its compensation capacitor and MN's sits on its diode to AGND, so the output
+devices carry little of the ripple. The least is 27.5 dB, near 40 MHz at ff_hot, against the
+20 dB of row psrr_floor, and 31.4 dB at 10 MHz against the 30 dB of row psrr_10mhz.
 
 ![PSRR](plots/psrr.png)
 
 Closed-loop output impedance in the application, ADC switch closed, the 2 pF and the wires
-included: about 3 mOhm at 10 kHz, 3 Ohm at 1 MHz at tt (1.3 to 6.1 Ohm over the corners), and near
-1 kOhm from 10 to 60 MHz.
+included: about 3 mOhm at 10 kHz, 52 mOhm at 100 kHz and 26 Ohm at 1 MHz at tt (12 to 48 Ohm over
+the corners), with a peak of about 2 kOhm near 15 MHz. With MP's compensation returned to AVDD
+the pull-up loop's gain below its zero is set by 20 pF rather than by a 1 pF Miller capacitor, so
+the impedance inside the loops is about four times release 1's at 100 kHz and nine times at
+1 MHz.
 
 ![output impedance](plots/zout.png)
 
 Kick: the discharged 2 pF connects through the ADC switch, and the sampled voltage recovers to
-within 0.1 % in 124 to 182 ns against the 400 ns row.
+within 0.1 % in 151 to 214 ns against the 400 ns row.
 
 ![kick](plots/kick.png)
 
 Main loop gain and phase at tt, at its least margin over the codes, outputs and switch states
-(reference buffer, code 12, switch open): 69.4 degrees at 2.25 MHz.
+(reference buffer, code 2, switch open): 71.5 degrees at 2.14 MHz.
 
 ![main loop](plots/loop.png)
 
@@ -180,7 +203,9 @@ Each cell is an xschem schematic (`xschem/`), simulated as drawn; the pictures a
 The buffer: an LVT input pair into an NMOS gain stage, zero-nulled Miller compensation (Cc and Rz
 from OUT to X), and the class-AB output pair MP and MN, each driven by its own error amplifier
 (EAU high-gain, EAD current-mode so that the quiescent current is set by a mirror ratio), with
-keepers on both gates.
+keepers on both gates. The pull-up loop is compensated by RM and CM from MP's gate to AVDD, an RC
+at INP keeps the sense line's own ripple off the input pair, and 3.2 pF at OUT sets the class-AB
+loops' crossover when the ADC switch is open.
 
 ![nanrtd_buf](plots/sch_nanrtd_buf.png)
 
@@ -214,9 +239,10 @@ The reference, the buffers, RREF and the top are not drawn in this release.
 
 ## Not covered
 
-- No periodic noise analysis: the output noise is an estimate from `.noise` at the operating
-  point, and the ADC's kT/C is computed.
-- Supply rejection and output impedance above 2 MHz are shown but judged by no row.
+- No periodic noise analysis: the noise is an estimate from `.noise` at the operating point, and
+  the ADC's kT/C is computed.
+- The reading noise misses its 0.05 % row (0.124 to 0.137 %), which stands in `signoff/pending`.
+- Output impedance is shown but judged by no row.
 - The mismatch rows run 30 fixed seeds at each corner; the crossings of the ranges beyond the
   three corners are in `doc/crossings.md`.
 - An on-chip range search is later work; RANGE is static.
