@@ -43,6 +43,13 @@ taken up with the first transistor-level build. Every figure here is from the sc
        pm_local_both 87.2, pm_reference 59.9 degrees, overshoot 2.6 / 2.4 %, kick 157 / 147 ns.
        At 250001: 69.3, 65.2, 79.2, 85.2, 89.4 and 60.0 degrees, 2.5 / 2.3 %, 149 / 143 ns.
        The nominal point: 69.3, 65.2, 78.8, 86.9, 88.9 and 59.9 degrees, 152.6 / 142.7 ns.
+       With release 2's buffer (``make records``, 26 December 2026, schematic, tt) the buffer's new
+       devices moved the draws, and these two samples are no longer the extremes: at 240002 (I_Q
+       77.4 / 69.2 uA) pm_main 71.3, pm_local_miller 62.7, pm_local_up 69.8, pm_local_down 100.2,
+       pm_local_both 64.3, pm_reference 61.2 degrees, kick 171 / 186 ns; at 250001 (72.0 /
+       80.1 uA) 71.6, 62.6, 69.3, 102.1, 64.2 and 61.2 degrees, 185 / 170 ns. The extremes of
+       the new draw in ``signoff run``'s ratio bench, 45.4 uA (ss_cold sample 28) and 120.5 uA
+       (ff_hot sample 7), were not rerun through stab and kick.
    * - R3
      - INP is a 10 to 12 kOhm node; a large LVT pair's gate capacitance puts a pole there that costs
        32 to 46 degrees at f_u.
@@ -52,6 +59,9 @@ taken up with the first transistor-level build. Every figure here is from the sc
        the strip and its lines, and from 0 Ohm, at code 8 (schematic): 69.4 degrees
        through the lines against 77.1 from 0 Ohm at tt (7.7 degrees lost at INP's pole), 73.9
        against 80.5 at ss_cold (6.6 degrees), with f_u 2.24 and 1.93 MHz.
+       With release 2's buffer and its INP filter (``make records``, 26 December 2026): 71.7
+       against 76.5 degrees at tt (4.8 lost), 76.1 against 80.2 at ss_cold (4.0), f_u 2.14 and
+       1.85 MHz.
    * - R4
      - Breaking FBU with FBD closed gives a return ratio of at most 0 dB, and a failed measure keeps
        an old value, so a loop with no crossover could pass.
@@ -340,3 +350,74 @@ uV rms by band, release 1 then final:
    * - 100 MHz to 1 GHz
      - 94: MDN1 42, MN 36, MUN4 32, the ADC switch 30
      - 43: MDN1 20, MN 15, MUN2 15, MUN4 14
+
+Findings W1 to W5 and W10, with the run that covers each. Unless a line says otherwise a figure
+is from ``signoff run`` of the channel (schematic cells, the mirror extracted), as in the README's
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 42
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and its result
+   * - W1
+     - tt, switch closed: PSRR 5.7 dB at 10 MHz and 2.0 dB at 40 MHz, because RM and CM held MP's
+       gate to OUT.
+     - serious
+     - CM (20 pF) returned to AVDD through RM (3.0 kOhm), so MP's gate follows AVDD above the
+       pull-up loop; a 1.1 kOhm, 3.2 pF filter at INP outside the loop against the sense line's
+       ripple; project rows ``psrr_floor`` (at least 20 dB, 10 kHz to 1 GHz) and ``psrr_10mhz``
+       (at least 30 dB).
+     - Bench ``psrr`` sweeps each output from 10 kHz to 1 GHz at every corner (figures tested in
+       ``tests/test_figures.py``): least PSRR_FLOOR_RESULT; at 10 MHz PSRR_10M_RESULT.
+   * - W2
+     - tt: one reading's ratio carries about 0.17 % rms, mostly each buffer's own noise above
+       1 MHz from the class-AB stage's error amplifiers.
+     - serious
+     - Project row ``reading_noise`` (at most 0.05 %). MN mirrors EAD's diode by 8 instead of
+       12, EAU's tail grew from 6 to 10 units, and the output reservoir lowers the class-AB loops'
+       crossover with the switch open.
+     - Bench ``noise`` at every corner: READING_NOISE_RESULT. The row is unmet after three
+       recorded attempts (``doc/failures.md``) and stands in ``signoff/pending`` with its best
+       figure; the per-device summary is in the bench's output and in the table above.
+   * - W3
+     - The plan took res_high_po as noiseless in ngspice (isnoisy=0), so .noise would leave out
+       the strip, RREF, R1, Rz and RM.
+     - serious
+     - This kit's cards are plain resistor models and make thermal noise; the bench adds no source
+       (one would count each resistor twice) and checks that every poly resistor of the channel
+       has a non-zero share.
+     - ``tests/test_noise.py``: a lone 10 kOhm res_high_po gives 12.8 nV/rtHz at 27 C with the
+       kit's model alone (4kTR at its operating-point resistance), and the list of checked
+       resistors equals the netlists' (53). Bench ``noise`` fails a run in which one is missing or
+       zero.
+   * - W4
+     - A per-output noise row from 10 kHz cannot be met: the reference's current noise is common
+       to both outputs, and with the outputs sampled 600 ns apart only part of it cancels.
+     - blocker
+     - The row is the reading's ratio noise: OUT_S − OUT_R's spectrum whole, and the common part
+       S_c = (S_S + S_R − S_D)/2 weighted by 2 (1 − cos 2 pi f Delta), Delta = 600 ns.
+     - Bench ``noise`` (three .noise runs, each output on its own closed sampling network) and
+       ``tests/test_noise.py``: equal spectra with no common part give sqrt 2 times one output,
+       a common spectrum below 10 kHz gives nearly nothing and one at 1 MHz does not, a known
+       answer catches a factor of 2 or a sign slip in the weight, missing or garbled files fail.
+       The common part reaches the reading with COMMON_RESULT.
+   * - W5
+     - ff_hot: an output reservoir with the output pole made dominant breaks the ladder; 5 pF
+       alone leaves the least PSRR at -0.5 dB.
+     - serious
+     - The ladder kept: 3.2 pF at OUT (CO), no dominant output pole; the 3 to 60 MHz band comes
+       from MP's gate referred to AVDD and from the INP filter.
+     - Bench ``stab`` at every corner, code and switch state: STAB_RESULT. Bench ``kick``:
+       KICK_RESULT. CO at 2.56 and 3.84 pF (copies of the stab, kick and psrr decks at each corner,
+       strip buffer, codes 0, 8 and 15): least local margin 59.6 deg (joint loop, ff_hot, -20 %),
+       main 65.6 deg, kick at most 229 ns (ss_cold, +20 %), least PSRR 27.2 dB, 32.5 dB at 10 MHz.
+   * - W10
+     - The datasheet put the outputs' equal noise totals down to a common source.
+     - minor
+     - The noise paragraph rewritten from the noise bench's breakdown.
+     - ``doc/datasheet.md``, Noise, from ``make datasheet``'s noise runs.

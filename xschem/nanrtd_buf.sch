@@ -25,7 +25,7 @@ T {2 x MUN1} 2372 142 0 0 0.2 0.2 {}
 T {same type as MP} 1768 -435 0 1 0.2 0.2 {}
 T {same type as MP} 2372 -435 0 0 0.2 0.2 {}
 T {EAD tail, 12 units} 2842 -205 0 0 0.2 0.2 {}
-T {EAD pair, small} 2780 -60 0 0 0.2 0.2 {}
+T {EAD pair, small: its VSG keeps MD1 50 mV from triode at ff, 105 C, 1.62 V, 0.35 V in} 2780 -60 0 0 0.2 0.2 {}
 T {MN mirror diode} 2968 142 0 1 0.2 0.2 {}
 T {balances pair VDS} 2692 142 0 0 0.2 0.2 {}
 T {pull-up} 3372 -435 0 0 0.2 0.2 {}
@@ -654,8 +654,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -100 0 1 {name=MD1
-W=9
-L=0.5
+W=6
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -667,8 +667,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 -100 0 0 {name=MD2
-W=9
-L=0.5
+W=6
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
