@@ -11,7 +11,9 @@ Each buffer ends in a class-AB common-source pair (MP, MN) driven in local feedb
 complementary error amplifiers. The pull-up amplifier (EAU) has high gain and gives the low output
 resistance; the pull-down amplifier (EAD) is low-gain and current-mode, so the quiescent current
 is set by a mirror ratio and not by the two amplifiers' offsets. Keepers hold both gates defined on
-large swings.
+large swings. Above the loops' bandwidth each output device's gate is held to its own rail (MP's
+compensation returns to AVDD, MN's gate sits on its diode to AGND), and an RC at each buffer's
+input keeps the sense line's own ripple off the input pair, so supply ripple is rejected to 1 GHz.
 
 ```
                  VBP, VBC                      IS ──> STRIP_F ══ force line ══╗
@@ -127,11 +129,10 @@ bench from 17 to 24 CPU-minutes a corner to under 3.
 
 ### Release
 
-`signoff run --release` on each configuration, in the checkout at commit 74f905e with the locked
-limits beside it (25 December 2026), ended SIGNOFF PASS three times: nanrtd (lock; spec, 24 of 24
-rows; faults, 3 of 3), nanrtd_mirror (lock, DRC, LVS, extraction, spec, faults) and
-nanrtd_crossings (lock, spec). Nothing is pending. `.ci/run` on a clean clone of the same commit
-passed with the same tables as above, in 25 min 41 s while those release runs shared the machine.
+The last release was cut at commit 74f905e (25 December 2026), where `signoff run --release` ended
+SIGNOFF PASS on all three configurations with nothing pending. This state is not a release: the
+project's row reading_noise is unmet and stands in `signoff/pending`, so the channel's
+configuration ends SIGNOFF OPEN.
 
 ## Ports
 
