@@ -42,7 +42,11 @@ current must keep VDS - VDSAT of 50 mV or more.
 ## Results
 
 Every figure is from the schematic (the leaf cells' netlists made by `make netlist`), from
-`make crossings` run on 25 December 2026 on commit 9fe2671. For the reference, start-up is the
+`make crossings` run on 25 December 2026 on commit 9fe2671, except the buffer's rows: with release
+2's buffer its bench (blk_buf) ran again on 26 December 2026 at every crossing and at tt, ss_cold
+and ff_hot. At ff_hot its closed-loop step transient stopped at the first step ("timestep too
+small") in signoff's ngspice, so its step, kick and margin figures there are missing; the
+channel's own kick, stab and margins benches at ff_hot, which hold the rows, ran. For the reference, start-up is the
 worst of the four settling times, PM is the amplifier loop's margin and "unit" is the unit
 current's sensitivity to AVDD at 100 kHz. The buffer's local margin is the least of its four
 local loops.
@@ -51,34 +55,34 @@ local loops.
 |---|---|---|---|---|
 | ss_cold | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 27.7 us, PM 62.1 deg, unit 0.40 %/V at 100 kHz, least VDS-VDSAT 102 mV | works and meets |
 | ss_cold | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0002 LSB, headroom 0.778 V at code 15, unit VDS 0.530 V | works and meets |
-| ss_cold | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 59.4 uA, PM main 73.8 / local 66.0 deg, PSRR 82.6 dB, kick 157 ns, least VDS-VDSAT 258.3 mV | works and meets |
+| ss_cold | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 62.2 uA, PM main 76.8 / local 63.1 deg, PSRR 84.0 dB, kick 202 ns, least VDS-VDSAT 257.9 mV | works and meets |
 | ff_hot_1v62 | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 23.6 us, PM 58.8 deg, unit 0.34 %/V at 100 kHz, least VDS-VDSAT 39 mV (MA5) | finding |
 | ff_hot_1v62 | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0002 LSB, headroom 0.609 V at code 15, unit VDS 0.733 V | works and meets |
-| ff_hot_1v62 | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 86.7 uA, PM main 61.3 / local 63.3 deg, PSRR 80.2 dB, kick 134 ns, least VDS-VDSAT 51.5 mV | works and meets |
+| ff_hot_1v62 | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 89.9 uA, PM main 64.6 / local 57.6 deg, PSRR 80.8 dB, kick 209 ns, least VDS-VDSAT 51.5 mV | works and meets |
 | ss_rclow_cold_1v62 | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 25.2 us, PM 59.5 deg, unit 0.63 %/V at 100 kHz, least VDS-VDSAT 52 mV | works and meets |
 | ss_rclow_cold_1v62 | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0001 LSB, headroom 0.891 V at code 15, unit VDS 0.531 V | works and meets |
-| ss_rclow_cold_1v62 | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 59.4 uA, PM main 63.2 / local 62.1 deg, PSRR 79.9 dB, kick 143 ns, least VDS-VDSAT 258.3 mV | works and meets |
+| ss_rclow_cold_1v62 | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 62.2 uA, PM main 66.2 / local 55.5 deg, PSRR 80.6 dB, kick 215 ns, least VDS-VDSAT 257.9 mV | works and meets |
 | ss_rclow_cold_1v98 | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 21.4 us, PM 59.3 deg, unit 0.23 %/V at 100 kHz, least VDS-VDSAT 107 mV | works and meets |
 | ss_rclow_cold_1v98 | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0001 LSB, headroom 1.250 V at code 15, unit VDS 0.536 V | works and meets |
-| ss_rclow_cold_1v98 | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 60.9 uA, PM main 63.3 / local 63.1 deg, PSRR 87.5 dB, kick 142 ns, least VDS-VDSAT 257.7 mV | works and meets |
+| ss_rclow_cold_1v98 | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 63.8 uA, PM main 66.3 / local 56.5 deg, PSRR 88.8 dB, kick 209 ns, least VDS-VDSAT 257.3 mV | works and meets |
 | ss_rclow_hot_1v62 | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 30.4 us, PM 60.1 deg, unit 0.80 %/V at 100 kHz, least VDS-VDSAT -73 mV (MV2 -73, MA5 7, MF2 30 mV) | finding |
 | ss_rclow_hot_1v62 | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0002 LSB, headroom 0.613 V at code 15, unit VDS 0.731 V | works and meets |
-| ss_rclow_hot_1v62 | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 85.5 uA, PM main 60.3 / local 64.1 deg, PSRR 82.5 dB, kick 135 ns, least VDS-VDSAT 184.4 mV | works and meets |
+| ss_rclow_hot_1v62 | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 88.2 uA, PM main 64.2 / local 58.5 deg, PSRR 83.5 dB, kick 195 ns, least VDS-VDSAT 184.4 mV | works and meets |
 | ss_rclow_hot_1v98 | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 28.6 us, PM 59.8 deg, unit 0.11 %/V at 100 kHz, least VDS-VDSAT 8 mV (MA5) | finding |
 | ss_rclow_hot_1v98 | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0001 LSB, headroom 0.973 V at code 15, unit VDS 0.737 V | works and meets |
-| ss_rclow_hot_1v98 | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 87.0 uA, PM main 60.3 / local 64.8 deg, PSRR 90.1 dB, kick 133 ns, least VDS-VDSAT 183.4 mV | works and meets |
+| ss_rclow_hot_1v98 | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 89.9 uA, PM main 64.3 / local 59.2 deg, PSRR 92.1 dB, kick 189 ns, least VDS-VDSAT 183.4 mV | works and meets |
 | ff_rchigh_cold_1v62 | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 20.0 us, PM 61.4 deg, unit 0.38 %/V at 100 kHz, least VDS-VDSAT 106 mV | works and meets |
 | ff_rchigh_cold_1v62 | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0002 LSB, headroom 0.772 V at code 15, unit VDS 0.532 V | works and meets |
-| ff_rchigh_cold_1v62 | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 60.0 uA, PM main 73.3 / local 65.4 deg, PSRR 89.0 dB, kick 161 ns, least VDS-VDSAT 230.5 mV | works and meets |
+| ff_rchigh_cold_1v62 | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 63.0 uA, PM main 76.1 / local 62.2 deg, PSRR 91.9 dB, kick 213 ns, least VDS-VDSAT 220.3 mV | works and meets |
 | ff_rchigh_cold_1v98 | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 15.1 us, PM 61.3 deg, unit 0.25 %/V at 100 kHz, least VDS-VDSAT 109 mV | works and meets |
 | ff_rchigh_cold_1v98 | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0002 LSB, headroom 1.132 V at code 15, unit VDS 0.537 V | works and meets |
-| ff_rchigh_cold_1v98 | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 61.2 uA, PM main 73.4 / local 66.3 deg, PSRR 96.0 dB, kick 156 ns, least VDS-VDSAT 230.1 mV | works and meets |
+| ff_rchigh_cold_1v98 | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 64.3 uA, PM main 76.4 / local 62.9 deg, PSRR 98.7 dB, kick 202 ns, least VDS-VDSAT 219.9 mV | works and meets |
 | ff_rchigh_hot_1v62 | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 25.3 us, PM 61.0 deg, unit 0.20 %/V at 100 kHz, least VDS-VDSAT 65 mV | works and meets |
 | ff_rchigh_hot_1v62 | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0008 LSB, headroom 0.442 V at code 15, unit VDS 0.726 V | works and meets |
-| ff_rchigh_hot_1v62 | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 86.7 uA, PM main 72.5 / local 66.8 deg, PSRR 80.4 dB, kick 163 ns, least VDS-VDSAT 51.5 mV | works and meets |
+| ff_rchigh_hot_1v62 | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 89.9 uA, PM main 75.8 / local 64.6 deg, PSRR 81.0 dB, kick 140 ns, least VDS-VDSAT 51.5 mV | works and meets |
 | ff_rchigh_hot_1v98 | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 26.8 us, PM 61.0 deg, unit 0.12 %/V at 100 kHz, least VDS-VDSAT 66 mV | works and meets |
 | ff_rchigh_hot_1v98 | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0001 LSB, headroom 0.801 V at code 15, unit VDS 0.737 V | works and meets |
-| ff_rchigh_hot_1v98 | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 88.0 uA, PM main 72.6 / local 67.3 deg, PSRR 83.4 dB, kick 159 ns, least VDS-VDSAT 50.7 mV | works and meets |
+| ff_rchigh_hot_1v98 | buffer | make crossings, blk_buf, 26 Dec 2026 | op 1, IQ 91.3 uA, PM main 76.0 / local 65.1 deg, PSRR 84.0 dB, kick 136 ns, least VDS-VDSAT 50.7 mV | works and meets |
 | tt (comparison) | reference | make crossings, blk_ref, 25 Dec 2026 | op 1, start-up 21.3 us, PM 60.1 deg, unit 0.21 %/V at 100 kHz, least VDS-VDSAT 106 mV | works and meets |
 | tt (comparison) | mirror | make crossings, blk_mirror, 25 Dec 2026 | bias 1, INL 0.0001 LSB, headroom 0.934 V at code 15, unit VDS 0.586 V | works and meets |
 | tt (comparison) | buffer | make crossings, blk_buf, 25 Dec 2026 | op 1, IQ 67.1 uA, PM main 67.7 / local 64.8 deg, PSRR 89.8 dB, kick 147 ns, least VDS-VDSAT 246.0 mV | works and meets |
