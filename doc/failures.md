@@ -255,6 +255,13 @@ closed), the last one on the noise bench:
    10 units and the 3.2 pF reservoir: bench noise gives 0.133 % at tt, 0.124 % at ss_cold and
    0.137 % at ff_hot, against 0.172, 0.162 and 0.175 % before. Own noise is 457 uV rms of
    OUT_S - OUT_R at tt and the common part in the ratio 82 uV.
+4. The reference's common noise, filtered: VBP through eight series pseudo-resistors into the
+   mirror's gates (5 kHz), bypassed at start-up, and the buffers' bias lines filtered. On a copy
+   of the channel the common part from 10 kHz to 1 MHz fell from 131 to 36 uV at tt, but the
+   reading noise only from 0.140 to 0.138 % (noise, tt), because each buffer's own noise
+   dominates it. It was not taken: the reference's start-up and loops stay as signed off.
+A later change put EAD's pair back to W 6 L 0.8 (its W 9 L 0.5 left MD1 18 mV from triode at ff,
+105 C, 1.62 V with 0.35 V in, blk_buf at the crossings), which costs 0.007 % of reading noise.
 What is left needs more current in EAU's pair than the supply budget gives (each buffer 175 uA at
 tt, AVDD at code 15 450 uA, now 441 uA) or a class-AB stage whose local loops cross lower without
 breaking the frequency ladder. The row stays in signoff/pending with its best figure.
