@@ -45,9 +45,9 @@ taken up with the first transistor-level build. Every figure here is from the sc
        The nominal point: 69.3, 65.2, 78.8, 86.9, 88.9 and 59.9 degrees, 152.6 / 142.7 ns.
        With release 2's buffer (``make records``, 26 December 2026, schematic, tt) the buffer's new
        devices moved the draws, and these two samples are no longer the extremes: at 240002 (I_Q
-       77.4 / 69.2 uA) pm_main 71.3, pm_local_miller 62.7, pm_local_up 69.8, pm_local_down 100.2,
-       pm_local_both 64.3, pm_reference 61.2 degrees, kick 171 / 186 ns; at 250001 (72.0 /
-       80.1 uA) 71.6, 62.6, 69.3, 102.1, 64.2 and 61.2 degrees, 185 / 170 ns. The extremes of
+       76.3 / 69.9 uA) pm_main 71.4, pm_local_miller 60.7, pm_local_up 70.2, pm_local_down 107.5,
+       pm_local_both 65.7, pm_reference 61.2 degrees, kick 190 / 203 ns; at 250001 (71.2 /
+       78.3 uA) 71.6, 60.4, 69.9, 109.1, 65.7 and 61.2 degrees, 201 / 189 ns. The extremes of
        the new draw in ``signoff run``'s ratio bench, 45.4 uA (ss_cold sample 28) and 120.5 uA
        (ff_hot sample 7), were not rerun through stab and kick.
    * - R3
@@ -59,8 +59,8 @@ taken up with the first transistor-level build. Every figure here is from the sc
        the strip and its lines, and from 0 Ohm, at code 8 (schematic): 69.4 degrees
        through the lines against 77.1 from 0 Ohm at tt (7.7 degrees lost at INP's pole), 73.9
        against 80.5 at ss_cold (6.6 degrees), with f_u 2.24 and 1.93 MHz.
-       With release 2's buffer and its INP filter (``make records``, 26 December 2026): 71.7
-       against 76.5 degrees at tt (4.8 lost), 76.1 against 80.2 at ss_cold (4.0), f_u 2.14 and
+       With release 2's buffer and its INP filter (``make records``, 26 December 2026): 71.8
+       against 76.6 degrees at tt (4.8 lost), 76.2 against 80.2 at ss_cold (4.0), f_u 2.14 and
        1.85 MHz.
    * - R4
      - Breaking FBU with FBD closed gives a return ratio of at most 0 dB, and a failed measure keeps

@@ -97,20 +97,10 @@ def trusted(text, operating_points, dc_states=0):
 
 def response(path):
     """(frequencies, complex values) from wrdata's file of one complex vector: f, re, im a line."""
-    freqs, values = [], []
-    if not Path(path).is_file():
-        raise DatasheetError(f"{path}: missing")
-    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
-        if not line.strip():
-            continue
-        try:
-            f, re_, im = figures.numbers(line.split(), 3, f"{Path(path).name}:{number}")
-        except figures.BenchError as error:
-            raise DatasheetError(str(error)) from None
-        if f <= 0 or (freqs and f <= freqs[-1]):
-            raise DatasheetError(f"{path}:{number}: frequency does not rise")
-        freqs.append(f)
-        values.append(complex(re_, im))
+    try:
+        freqs, values = figures.response(path)
+    except figures.BenchError as error:
+        raise DatasheetError(str(error)) from None
     if len(freqs) < 10:
         raise DatasheetError(f"{path}: {len(freqs)} points, too few for a sweep")
     return freqs, values

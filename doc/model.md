@@ -62,10 +62,15 @@ At the three corners (`model/params/`, from the run named under Agreement):
 | UNIT | 0.26630 | 0.26518 | 0.26697 |
 | LAMBDA (1/V) | -1.8e-4 | -2.3e-4 | -1.2e-4 |
 | VOS (uV) at 0.38 V, VOS - DROOP | 2.7 | 43.7 | -347.5 |
-| ROUT (mOhm) | 18.3 | 17.3 | 13.1 |
+| ROUT (mOhm) | 13.3 | 13.5 | -27.6 |
 
 The group weights W0 to W3 come out 1, 2, 4 and 8 within 5 ppm at every corner: the mirror's
 units are nominal in this run, without mismatch.
+
+The buffer's figures are those of release 2's buffer, whose pull-up compensation returns to AVDD.
+Its supply coupling, fitted at 100 kHz and 1 MHz as before, comes out at 2.7e-5 and 1.4e-3 of
+AVDD at tt (OUT_S). Its ROUT at ff_hot comes out negative: OUT rises by 28 uV per mA drawn there.
+The cause was not analysed; the ratio agreement below holds at that corner.
 
 ## Agreement
 
@@ -77,7 +82,7 @@ to 0.3 %. The project's row strip_current_law holds the model's strip current at
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model.agree_pct (%) | 0.00028 | 0.00014 | 0.0021 |
+| model.agree_pct (%) | 0.00028 | 0.00019 | 0.0021 |
 | model.istrip_ua (uA) | 35.40 | 28.72 | 50.03 |
 | model.istrip_law_pct (%) | 1.66 | 1.07 | 2.42 |
 
@@ -104,10 +109,11 @@ ff_hot package, the code-1 ratio check misses by 0.1 % through the buffer's droo
 (OUT_S / OUT_R) / (RS / RREF) - 1 with RS the strip alone, at every code from 0 to 110 C in 1 C
 steps, to `doc/records/ratio_sweep.csv` and `doc/plots/ratio_sweep.png`. These are model figures,
 nominal, without mismatch or ripple. The 5 Ohm return line puts about +0.05 % everywhere; at
-ff_hot the buffers' droop spreads the codes from -0.14 % (code 0, 0 C) to +0.15 %.
+ff_hot the buffers' droop spreads the codes from -0.14 % (code 0, 0 C) to +0.07 %.
 
 ![ratio error from the model](plots/ratio_sweep.png)
 
 `make records` runs the transistors at codes 0 and 15, strip 0 and 110 C (bench model_codes) at
 the three corners. Against the sweep, the largest difference is 0.018 % (ff_hot, code 0, 0 C:
--0.157 % on transistors, -0.139 % from the model).
+-0.156 % on transistors, -0.138 % from the model; make records and make sweep with release 2's
+buffer).
