@@ -149,25 +149,30 @@ def buffer_parameters(text):
         low = complex(*psr["10"][column:column + 2]).real
         high = {2 * math.pi * frequency: complex(*psr[name][column:column + 2]) for name, frequency in (("100k", 1e5), ("1meg", 1e6))}
         found[f"PSR_DC_{side}"] = low
-        for name, value in zip(("STEP1", "TAU1", "STEP2", "TAU2", "CURVE"), sections(low, high)):
+        # release 2's buffer turns towards -180 degrees by 1 MHz, past what three terms pass through
+        # without amplitudes that cancel
+        for name, value in zip(("STEP1", "TAU1", "STEP2", "TAU2", "CURVE", "CURVE1"), sections(low, high, slow_curve=True)):
             found[f"PSR_{name}_{side}"] = value
     return found
 
 
 def least_squares(columns, x, y):
-    """Coefficients of y = sum c_k f_k(x) for three functions f_k, through the normal equations."""
-    matrix = [[sum(f(a) * g(a) for a in x) for g in columns] for f in columns]
-    right = [sum(f(a) * b for a, b in zip(x, y)) for f in columns]
-
-    def determinant(m):
-        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
-                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
-
-    whole = determinant(matrix)
-    if abs(whole) < 1e-300:
-        raise ModelError("least squares: singular")
-    return [determinant([[right[row] if k == column else matrix[row][k] for k in range(3)] for row in range(3)]) / whole
-            for column in range(3)]
+    """Coefficients of y = sum c_k f_k(x), through the normal equations, solved by elimination."""
+    count = len(columns)
+    matrix = [[sum(f(a) * g(a) for a in x) for g in columns] + [sum(f(a) * b for a, b in zip(x, y))] for f in columns]
+    scale = max(abs(matrix[k][k]) for k in range(count))
+    for k in range(count):
+        pivot = max(range(k, count), key=lambda row: abs(matrix[row][k]))
+        if abs(matrix[pivot][k]) <= 1e-13 * scale:
+            raise ModelError("least squares: singular")
+        matrix[k], matrix[pivot] = matrix[pivot], matrix[k]
+        for row in range(k + 1, count):
+            share = matrix[row][k] / matrix[k][k]
+            matrix[row] = [a - share * b for a, b in zip(matrix[row], matrix[k])]
+    found = [0.0] * count
+    for k in reversed(range(count)):
+        found[k] = (matrix[k][count] - sum(matrix[k][j] * found[j] for j in range(k + 1, count))) / matrix[k][k]
+    return found
 
 
 def droop_fit(x, y):
@@ -191,10 +196,11 @@ def droop_fit(x, y):
     return best[1]
 
 
-def sections(dc, responses):
+def sections(dc, responses, slow_curve=False):
     """(step1, tau1, step2, tau2, curve) of the supply coupling
     H(s) = dc + step1 S(tau1) + step2 S(tau2) + curve S(tau2)^2, S(tau) = s tau / (1 + s tau),
-    through the complex responses {omega: H} at 100 kHz and 1 MHz.
+    through the complex responses {omega: H} at 100 kHz and 1 MHz; with slow_curve, also curve1 of a
+    fourth term curve1 S(tau1)^2, which passes each pair of time constants exactly through both.
 
     The couplings rise by up to 40 dB a decade towards 1 MHz, which S(tau2)^2 gives. Each pair of
     time constants on a grid (20 ns to 100 us in 10 % steps, tau2 <= tau1) gets its three amplitudes
@@ -212,17 +218,19 @@ def sections(dc, responses):
             for omega, response in responses.items():
                 scale = abs(response)
                 shapes = [shape(omega, tau1) / scale, shape(omega, tau2) / scale, shape(omega, tau2) ** 2 / scale]
+                if slow_curve:
+                    shapes.append(shape(omega, tau1) ** 2 / scale)
                 columns += [[g.real for g in shapes], [g.imag for g in shapes]]
                 targets += [(response - dc).real / scale, (response - dc).imag / scale]
             try:
-                amplitudes = least_squares([lambda row, k=k: row[k] for k in range(3)], columns, targets)
+                amplitudes = least_squares([lambda row, k=k: row[k] for k in range(len(columns[0]))], columns, targets)
             except ModelError:
                 continue
             error = math.sqrt(sum((sum(a * c for a, c in zip(amplitudes, row)) - target) ** 2
                                   for row, target in zip(columns, targets)) / len(targets))
             size = sum(abs(a) for a in amplitudes)
             if error <= 0.02 and (best is None or size < best[0]):
-                best = (size, (amplitudes[0], tau1, amplitudes[1], tau2, amplitudes[2]))
+                best = (size, (amplitudes[0], tau1, amplitudes[1], tau2, *amplitudes[2:]))
     if best is None:
         raise ModelError(f"no supply coupling of this form passes within 2 % through {responses}")
     if best[0] > 10 * max(abs(h) for h in responses.values()):
@@ -234,9 +242,10 @@ def shape(omega, tau):
     return 1j * omega * tau / (1 + 1j * omega * tau)
 
 
-def coupling(dc, step1, tau1, step2, tau2, curve, omega):
+def coupling(dc, step1, tau1, step2, tau2, curve, omega, curve1=0.0):
     """H(j omega) of the supply coupling that sections gives."""
-    return dc + step1 * shape(omega, tau1) + step2 * shape(omega, tau2) + curve * shape(omega, tau2) ** 2
+    return (dc + step1 * shape(omega, tau1) + step2 * shape(omega, tau2) + curve * shape(omega, tau2) ** 2
+            + curve1 * shape(omega, tau1) ** 2)
 
 
 def law(t, resistor):
@@ -345,7 +354,8 @@ def main():
     parameters.update(buffer_parameters(ngspice(folder, "buf.spice", deck("buf.spice", header, netlist))))
     for path, prefix in (("mirror, strip side", "MIRROR_PSR"), ("buffer, strip side", "PSR")):
         fitted = [abs(coupling(*(parameters[f"{prefix}_{name}_S"] for name in ("DC", "STEP1", "TAU1", "STEP2", "TAU2", "CURVE")),
-                               2 * math.pi * frequency)) for frequency in (1e5, 1e6)]
+                               2 * math.pi * frequency, parameters.get(f"{prefix}_CURVE1_S", 0.0)))
+                  for frequency in (1e5, 1e6)]
         print(f"* supply coupling of the {path}, as fitted: {fitted[0]:.4g} at 100 kHz, {fitted[1]:.4g} at 1 MHz")
     (folder / "nanrtd_params.sv").write_text(package(parameters, corner, vdd, tdie))
 

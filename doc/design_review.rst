@@ -267,8 +267,10 @@ Release 2: the buffer above its loop bandwidth
 Findings W1 to W5 and W10 of the release 2 review were taken up with the buffer's redesign. The
 diagnosis came first, at tt with the ADC switch closed on OUT_S and 1 V of AC on AVDD, on copies of
 the psrr deck of ``signoff sim`` with the buffer cell changed step by step (schematic, mirror
-extracted). The table gives the share of AVDD's ripple, in %, on MP's VSG, MN's VGS, Y, X, the
-buffer's INP port (before the input filter) and OUT.
+extracted), each run by plain ``ngspice -b`` (without the kit's ngbehavior=hsa mode that
+``signoff``'s runs read, so its figures differ from the benches' by a few percent). The table
+gives the share of AVDD's ripple, in %, on MP's VSG, MN's VGS, Y, X, the buffer's INP port (before
+the input filter) and OUT. The last step is the buffer before its EAD pair went back to W 6 L 0.8.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +375,7 @@ results.
        ripple; project rows ``psrr_floor`` (at least 20 dB, 10 kHz to 1 GHz) and ``psrr_10mhz``
        (at least 30 dB).
      - Bench ``psrr`` sweeps each output from 10 kHz to 1 GHz at every corner (figures tested in
-       ``tests/test_figures.py``): least PSRR_FLOOR_RESULT; at 10 MHz PSRR_10M_RESULT.
+       ``tests/test_figures.py``): least PSRR 27.4 dB (ff_hot, OUT_S, near 35 MHz) to 30.4 dB; at 10 MHz 31.0 dB (ff_hot, OUT_R) to 41.4 dB. Both rows are met at every corner; the 10 MHz row has 1.0 dB in hand at ff_hot.
    * - W2
      - tt: one reading's ratio carries about 0.17 % rms, mostly each buffer's own noise above
        1 MHz from the class-AB stage's error amplifiers.
@@ -381,7 +383,7 @@ results.
      - Project row ``reading_noise`` (at most 0.05 %). MN mirrors EAD's diode by 8 instead of
        12, EAU's tail grew from 6 to 10 units, and the output reservoir lowers the class-AB loops'
        crossover with the switch open.
-     - Bench ``noise`` at every corner: READING_NOISE_RESULT. The row is unmet after three
+     - Bench ``noise`` at every corner: 0.140 % at tt, 0.131 % at ss_cold, 0.144 % at ff_hot, against 0.172, 0.162 and 0.175 % with release 1's buffer. The row is unmet after three
        recorded attempts (``doc/failures.md``) and stands in ``signoff/pending`` with its best
        figure; the per-device summary is in the bench's output and in the table above.
    * - W3
@@ -405,17 +407,18 @@ results.
        ``tests/test_noise.py``: equal spectra with no common part give sqrt 2 times one output,
        a common spectrum below 10 kHz gives nearly nothing and one at 1 MHz does not, a known
        answer catches a factor of 2 or a sign slip in the weight, missing or garbled files fail.
-       The common part reaches the reading with COMMON_RESULT.
+       The common part reaches the reading with 82 uV at tt (72 to 88 uV over the corners), beside 483 uV of the two buffers' own noise, so a quieter reference alone would not meet the row (``doc/failures.md``, attempt 4).
    * - W5
      - ff_hot: an output reservoir with the output pole made dominant breaks the ladder; 5 pF
        alone leaves the least PSRR at -0.5 dB.
      - serious
      - The ladder kept: 3.2 pF at OUT (CO), no dominant output pole; the 3 to 60 MHz band comes
        from MP's gate referred to AVDD and from the INP filter.
-     - Bench ``stab`` at every corner, code and switch state: STAB_RESULT. Bench ``kick``:
-       KICK_RESULT. CO at 2.56 and 3.84 pF (copies of the stab, kick and psrr decks at each corner,
-       strip buffer, codes 0, 8 and 15): least local margin 59.6 deg (joint loop, ff_hot, -20 %),
-       main 65.6 deg, kick at most 229 ns (ss_cold, +20 %), least PSRR 27.2 dB, 32.5 dB at 10 MHz.
+     - Bench ``stab`` at every corner, code and switch state: pm_main 65.3 deg (ff_hot), pm_local_up 68.4, pm_local_down 107.4, pm_local_both 64.3, pm_local_miller 61.1 (tt). Bench ``kick``: 237 ns at worst (ss_cold), against 182 ns with release 1's buffer. CO at 2.56 and 3.84 pF (copies of the stab, kick and psrr decks at each
+       corner run by plain ``ngspice -b``, strip buffer, codes 0, 8 and 15): least local margin
+       57.9 deg (Miller loop, tt, +20 %), 60.8 deg for the joint loop (ff_hot, -20 %), main
+       65.6 deg; kick at most 254 ns (ss_cold, +20 %), above the 250 ns budget and within the
+       400 ns row; least PSRR 27.1 dB, 32.4 dB at 10 MHz.
    * - W10
      - The datasheet put the outputs' equal noise totals down to a common source.
      - minor

@@ -123,7 +123,7 @@ module nanrtd_tb;
     volts = value(strip_s);
     kept = PTAT_SUPPLY + MIRROR_PSR_DC_S;
     jump = 0.1 * (volts * (kept + MIRROR_PSR_STEP1_S + MIRROR_PSR_STEP2_S + MIRROR_PSR_CURVE_S)
-                  + PSR_DC_S + PSR_STEP1_S + PSR_STEP2_S + PSR_CURVE_S);
+                  + PSR_DC_S + PSR_STEP1_S + PSR_STEP2_S + PSR_CURVE_S + PSR_CURVE1_S);
     settled = 0.1 * (volts * kept + PSR_DC_S);
     avdd = $realtobits(VDD0 + 0.1);
     #1;

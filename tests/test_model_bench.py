@@ -59,16 +59,16 @@ MIRROR_COUPLING = {"S": (1.3e-3, 8.6e-3, 1.94e-6, 1.0e-3, 1.35e-7, 0.05),
 FREQUENCIES = {"10": 10.0, "100k": 1e5, "1meg": 1e6}
 
 
-def coupling(dc, step1, tau1, step2, tau2, curve, frequency):
+def coupling(dc, step1, tau1, step2, tau2, curve, frequency, curve1=0.0):
     s = 2j * math.pi * frequency
     rise1, rise2 = s * tau1 / (1 + s * tau1), s * tau2 / (1 + s * tau2)
-    return dc + step1 * rise1 + step2 * rise2 + curve * rise2 ** 2
+    return dc + step1 * rise1 + step2 * rise2 + curve * rise2 ** 2 + curve1 * rise1 ** 2
 
 
 def misfit(fitted, wanted):
     """Root sum square of the fit's relative errors at 100 kHz and 1 MHz; the fit keeps within 2 % rms
-    of the four real parts, 0.04 here."""
-    return math.hypot(*(abs(coupling(*fitted, f) / coupling(*wanted, f) - 1) for f in (1e5, 1e6)))
+    of the four real parts, 0.04 here. A seventh value of fitted is its curve1."""
+    return math.hypot(*(abs(coupling(*fitted[:6], f, *fitted[6:]) / coupling(*wanted, f) - 1) for f in (1e5, 1e6)))
 
 
 def bias_log(codes=(0, 1, 2, 4, 8), frequencies=FREQUENCIES, start=True):
@@ -170,9 +170,9 @@ def test_buffer_recovers_fit_and_supply():
     for side in "SR":
         # 10 Hz stands for DC: a section of 97 us still lifts it by 1e-3
         assert found[f"PSR_DC_{side}"] == pytest.approx(BUFFER_COUPLING[side][0], rel=2e-3), side
-        fitted = [found[f"PSR_{name}_{side}"] for name in ("DC", "STEP1", "TAU1", "STEP2", "TAU2", "CURVE")]
+        fitted = [found[f"PSR_{name}_{side}"] for name in ("DC", "STEP1", "TAU1", "STEP2", "TAU2", "CURVE", "CURVE1")]
         assert misfit(fitted, BUFFER_COUPLING[side]) <= 0.04, side
-    assert len(found) == len(want) + 12
+    assert len(found) == len(want) + 14
 
 
 def test_buffer_missing_1meg_fails():
@@ -216,13 +216,36 @@ def test_sections_pass_through_known_coupling(wanted):
     assert misfit((wanted[0], *fitted), wanted) <= 0.04
 
 
+def test_sections_slow_curve_passes_through_known_coupling():
+    # four terms pass a pair of time constants exactly through both frequencies
+    wanted = (1e-5, -7e-4, 3.4e-6, -5.7e-3, 1.8e-7, 4.6e-3)
+    curve1 = 1.3e-3
+    responses = {2 * math.pi * f: coupling(*wanted, f, curve1) for f in (1e5, 1e6)}
+    fitted = model.sections(wanted[0], responses, slow_curve=True)
+    assert len(fitted) == 6
+    assert math.hypot(*(abs(coupling(wanted[0], *fitted[:5], f, fitted[5]) / coupling(*wanted, f, curve1) - 1)
+                        for f in (1e5, 1e6))) <= 1e-6
+
+
+def test_sections_slow_curve_turning_past_90_degrees():
+    # a coupling of -112 degrees at 100 kHz and -175 at 1 MHz (release 2's buffer, slow and cold, with
+    # the reference's emitter fault): three terms need amplitudes 14 times the response, four do not
+    responses = {2 * math.pi * 1e5: -3.00172e-05 - 7.48113e-05j, 2 * math.pi * 1e6: -0.00231957 - 0.000186104j}
+    with pytest.raises(model.ModelError):
+        model.sections(0.0, responses)
+    fitted = model.sections(0.0, responses, slow_curve=True)
+    for omega, h in responses.items():
+        assert abs(model.coupling(0.0, *fitted[:5], omega, fitted[5]) / h - 1) <= 0.03
+
+
+@pytest.mark.parametrize("slow_curve", [False, True])
 @pytest.mark.parametrize("responses", [{1e5: 1e-3 - 1e-3j, 1e6: 1e-3 - 1e-3j}, {1e5: 1e-3 + 1e-3j, 1e6: 0j},
                                        {1e5: 1e-3 + 1e-3j}, {1e5: -1e-3j, 1e6: -1e-3j}])
-def test_sections_impossible_response_fails(responses):
+def test_sections_impossible_response_fails(responses, slow_curve):
     # the same lag at both frequencies; a response of nothing; one frequency only; the same pure lag
     # at both, which only amplitudes some 10^4 times larger pass through
     with pytest.raises(model.ModelError):
-        model.sections(0.0, {2 * math.pi * f: h for f, h in responses.items()})
+        model.sections(0.0, {2 * math.pi * f: h for f, h in responses.items()}, slow_curve=slow_curve)
 
 
 # CHANNEL AND MODEL OUTPUTS

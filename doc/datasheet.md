@@ -11,7 +11,7 @@ Each buffer ends in a class-AB common-source pair driven in local feedback by tw
 error amplifiers, with keepers on both gates. Inside its loops its closed-loop output impedance is
 a few tens of mOhm, so the ADC's kickback does not sit on the sample; above them the output
 devices' gates are held to their own rails, so supply ripple from the core logic is rejected by
-27 dB or more up to 1 GHz.
+27.4 dB or more up to 1 GHz.
 
 ## Applications
 
@@ -67,7 +67,7 @@ Over the three locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high 
 ff_hot (ff, 1.98 V, 105 C, low passives), at code 8 and strip temperatures of 0 to 110 C unless
 stated. Typical is tt; a mismatch figure's typical is the median of its 30 seeds at tt, and its
 minimum and maximum cover the 30 seeds at each corner. Every figure is from `signoff run` on
-`signoff/nanrtd.toml` in the clean-clone CI run of commit 85d55f8 (25 December 2026), with the
+`signoff/nanrtd.toml` in the clean-clone CI run of commit 0483d89 (26 December 2026), with the
 mirror simulated from its extracted layout (capacitance only) and the other blocks from their
 schematics with estimated wire loads, unless its source says otherwise.
 
@@ -80,23 +80,23 @@ schematics with estimated wire loads, unless its source says otherwise.
 | PSRR, AVDD to OUT_R | 100 kHz | 49.0 | 52.2 | 54.2 | dB | bench psrr |
 | PSRR, AVDD to OUT_S | 1 MHz | 44.5 | 44.5 | 45.0 | dB | bench psrr |
 | PSRR, AVDD to OUT_R | 1 MHz | 46.6 | 46.6 | 47.1 | dB | bench psrr |
-| PSRR, AVDD to OUT_S | 10 MHz | 31.8 | 34.6 | 39.5 | dB | bench psrr |
-| PSRR, AVDD to OUT_R | 10 MHz | 31.4 | 34.1 | 38.9 | dB | bench psrr |
-| PSRR, AVDD to each output, least | 10 kHz to 1 GHz | 27.5 | 29.3 | 30.4 | dB | bench psrr |
-| kick recovery to 0.1 % on the sampling capacitor, OUT_S | discharged 2 pF connects | 153 | 184 | 214 | ns | bench kick |
-| kick recovery to 0.1 %, OUT_R | same | 151 | 182 | 212 | ns | bench kick |
+| PSRR, AVDD to OUT_S | 10 MHz | 31.4 | 34.5 | 41.4 | dB | bench psrr |
+| PSRR, AVDD to OUT_R | 10 MHz | 31.0 | 34.0 | 40.6 | dB | bench psrr |
+| PSRR, AVDD to each output, least | 10 kHz to 1 GHz | 27.4 | 29.3 | 30.4 | dB | bench psrr |
+| kick recovery to 0.1 % on the sampling capacitor, OUT_S | discharged 2 pF connects | 166 | 201 | 237 | ns | bench kick |
+| kick recovery to 0.1 %, OUT_R | same | 165 | 200 | 236 | ns | bench kick |
 | output voltage, OUT_S and OUT_R | codes 7 to 9 | 0.303 | | 0.464 | V | bench range |
 | mirror INL, each output | codes 0 to 15, mismatch | 0.004 | 0.011 | 0.021 | LSB | bench inl |
 | mirror headroom | each code, strip at 110 C, 1.62 V | 0.439 | 0.652 | | V | bench headroom |
 | strip current | code 8, strip 27 C | 28.7 | 35.4 | 50.0 | uA | model, bench model |
-| supply current | code 15 | | 441 | | uA | bench idd, tt only |
-| buffer quiescent current | each buffer, mismatch | 45.4 | 73.7 | 120.5 | uA | bench ratio |
-| reference start-up to 1 % | 1 us and 1 ms ramps of AVDD | | 17.5 | 22.6 | us | bench startup |
-| phase margin, main loop | every code | 65.2 | 71.5 | 75.9 | deg | bench stab |
-| phase margin, local loops | every code, least of four | 63.0 | 63.2 | | deg | bench stab |
+| supply current | code 15 | | 439 | | uA | bench idd, tt only |
+| buffer quiescent current | each buffer, mismatch | 45.3 | 72.9 | 118.2 | uA | bench ratio |
+| reference start-up to 1 % | 1 us and 1 ms ramps of AVDD | | 17.8 | 22.6 | us | bench startup |
+| phase margin, main loop | every code | 65.3 | 71.5 | 75.9 | deg | bench stab |
+| phase margin, local loops | every code, least of four | 61.1 | 61.1 | | deg | bench stab |
 | phase margin, reference loops | amplifier and VBP loops | 59.6 | 61.2 | | deg | bench stab |
-| output noise, OUT_S and OUT_R | 10 Hz to 1 GHz, switch closed | 317 | 364 | 460 | uV rms | bench noise, estimate |
-| noise of one reading's ratio OUT_S/OUT_R | outputs sampled 600 ns apart | 0.124 | 0.133 | 0.137 | % rms | bench noise, estimate |
+| output noise, OUT_S and OUT_R | 10 Hz to 1 GHz, switch closed | 330 | 381 | 482 | uV rms | bench noise, estimate |
+| noise of one reading's ratio OUT_S/OUT_R | outputs sampled 600 ns apart | 0.131 | 0.140 | 0.144 | % rms | bench noise, estimate |
 | sampled noise of the ADC's 2 pF, kT/C | 27 C | | 45.5 | | uV rms | computed |
 | model against transistors, OUT_S/OUT_R ratio | code 8, strip 0 to 110 C | | 0.0003 | 0.0021 | % | bench model |
 
@@ -130,14 +130,14 @@ figure that matters is the noise of one reading: the ADC samples OUT_S and OUT_R
 divides them, so each buffer's own noise counts whole, while noise common to both outputs cancels
 only where it changes little in 600 ns, below about 30 kHz.
 
-At tt each output carries 364 uV rms. Below 10 kHz (100 uV) and from 10 kHz to 1 MHz (138 uV) it
+At tt each output carries 381 uV rms. Below 10 kHz (100 uV) and from 10 kHz to 1 MHz (138 uV) it
 is the reference's current noise (its MU4, MA1, MA2 and MN2), common to both outputs. From 1 to
-10 MHz (157 uV) it is each buffer's own input and gain stages (M4, M5, M3, M1), and from 10 to
-100 MHz (277 uV, 58 % of the power) each buffer's class-AB stage: EAD's diode MDN1 through MN's
-mirror ratio and EAU's loads MUN1 to MUN4. The difference OUT_S - OUT_R carries 457 uV, the two
+10 MHz (167 uV) it is each buffer's own input and gain stages (M4, M5, M3, M1), and from 10 to
+100 MHz (294 uV, 60 % of the power) each buffer's class-AB stage: EAD's diode MDN1 through MN's
+mirror ratio and EAU's loads MUN1 to MUN4. The difference OUT_S - OUT_R carries 483 uV, the two
 buffers' own noise together; of the common part, 82 uV reaches the reading through the 600 ns.
-One reading's ratio thus carries 0.133 % rms at tt (3.2 K of strip at 0.0417 %/K), 0.124 % at
-ss_cold and 0.137 % at ff_hot, against 0.05 % (row reading_noise, unmet and pending). The ADC's
+One reading's ratio thus carries 0.140 % rms at tt (3.4 K of strip at 0.0417 %/K), 0.131 % at
+ss_cold and 0.144 % at ff_hot, against 0.05 % (row reading_noise, unmet and pending). The ADC's
 own kT/C on 2 pF at 27 C is 45.5 uV rms. Averaging N readings divides the buffers' share by
 sqrt N.
 
@@ -159,14 +159,15 @@ leave out the supply-ripple term; the worst is picked with it.
 Supply rejection from AVDD to each output with the ADC switch closed on it. Inside the loops the
 rejection is the loops' (48.8 dB or more at 100 kHz, 44.5 dB at 1 MHz); above them MP's gate
 follows AVDD through its compensation capacitor and MN's sits on its diode to AGND, so the output
-devices carry little of the ripple. The least is 27.5 dB, near 40 MHz at ff_hot, against the
-20 dB of row psrr_floor, and 31.4 dB at 10 MHz against the 30 dB of row psrr_10mhz.
+devices carry little of the ripple. The least is 27.4 dB, near 35 MHz at ff_hot, against the
+20 dB of row psrr_floor, and 31.0 dB at 10 MHz (OUT_R, ff_hot) against the 30 dB of row
+psrr_10mhz.
 
 ![PSRR](plots/psrr.png)
 
 Closed-loop output impedance in the application, ADC switch closed, the 2 pF and the wires
-included: about 3 mOhm at 10 kHz, 52 mOhm at 100 kHz and 26 Ohm at 1 MHz at tt (12 to 48 Ohm over
-the corners), with a peak of about 2 kOhm near 15 MHz. With MP's compensation returned to AVDD
+included: about 2 mOhm at 10 kHz, 49 mOhm at 100 kHz and 27 Ohm at 1 MHz at tt (13 to 50 Ohm over
+the corners), with a peak of about 2.2 kOhm near 14 MHz. With MP's compensation returned to AVDD
 the pull-up loop's gain below its zero is set by 20 pF rather than by a 1 pF Miller capacitor, so
 the impedance inside the loops is about four times release 1's at 100 kHz and nine times at
 1 MHz.
@@ -174,7 +175,7 @@ the impedance inside the loops is about four times release 1's at 100 kHz and ni
 ![output impedance](plots/zout.png)
 
 Kick: the discharged 2 pF connects through the ADC switch, and the sampled voltage recovers to
-within 0.1 % in 151 to 214 ns against the 400 ns row.
+within 0.1 % in 165 to 237 ns against the 400 ns row.
 
 ![kick](plots/kick.png)
 
@@ -241,7 +242,7 @@ The reference, the buffers, RREF and the top are not drawn in this release.
 
 - No periodic noise analysis: the noise is an estimate from `.noise` at the operating point, and
   the ADC's kT/C is computed.
-- The reading noise misses its 0.05 % row (0.124 to 0.137 %), which stands in `signoff/pending`.
+- The reading noise misses its 0.05 % row (0.131 to 0.144 %), which stands in `signoff/pending`.
 - Output impedance is shown but judged by no row.
 - The mismatch rows run 30 fixed seeds at each corner; the crossings of the ranges beyond the
   three corners are in `doc/crossings.md`.
