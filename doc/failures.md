@@ -281,3 +281,13 @@ on each end of both (pmis and pstrip_f, pmir and pir). The records bench stab_in
 the top and the probed copy together under KLU, then found no operating point at ss_cold
 (singular matrix near pvbp). nodesets.py now leaves the ammeters' mirror ends out; stab_inp
 converges there again (76.1 deg, signoff sim).
+
+## Model: three supply terms could not follow the new buffer
+With the redesigned buffer, the whole CI run's planted fault q2h_emitter_open stopped the model
+bench at ss_cold: the buffer's coupling there, -112 degrees at 100 kHz and -175 degrees at 1 MHz,
+passed through the three-term form only with amplitudes 14 times the response, past the fit's
+guard of 10, so strip_current_law gave no value and the fault was not caught. The clean runs had
+passed close to that guard. The buffer's coupling now has a fourth term, CURVE1 S(TAU1)^2, which
+passes each pair of time constants exactly through both points (5.3 times the response in that
+case); the fault is caught again at all three corners (-5.4 to -4.2 % against 4 %, signoff sim of
+the patched copy) and the agreement row is unchanged.

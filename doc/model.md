@@ -33,7 +33,10 @@ returns STRIP_S. The model's benches use it.
 
 Each supply coupling is (STEP1 S(TAU1) + STEP2 S(TAU2) + CURVE S(TAU2)^2) applied to AVDD. It is
 zero at DC, passes a supply step whole at first, and is fitted through the block's response at
-100 kHz and 1 MHz, the frequencies of the PSRR rows. The buffer's droop is its input pair nearing
+100 kHz and 1 MHz, the frequencies of the PSRR rows. The buffer's coupling has a fourth term,
+CURVE1 S(TAU1)^2, and passes exactly through both points: release 2's buffer turns from about
+-110 degrees at 100 kHz towards -180 degrees at 1 MHz, which three terms meet only with amplitudes
+that cancel each other. The buffer's droop is its input pair nearing
 triode at low inputs, largest at ff_hot. The start-up's own time, the ADC's kickback and noise
 are not modelled; the top ties both buffers' LOAD to zero, since the ADC's input draws no DC
 current.
