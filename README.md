@@ -156,6 +156,11 @@ on every configuration in `signoff/`, then the pending list):
 
     make test
 
+The share of AVDD's ripple on each buffer's inner nodes from 1 to 100 MHz (records bench
+ripple, outside CI; the design review's diagnosis):
+
+    signoff sim signoff/nanrtd.toml ripple --corner tt
+
 The runs that the design review asked for beyond the rows (`doc/design_review.rst`: R3's main-loop
 margin through the strip's lines and from 0 Ohm, R2's stab and kick at the extreme quiescent
 currents), outside CI:
@@ -182,8 +187,9 @@ ratio error against strip temperature at every code and corner from the model, o
     make sweep
 
 The datasheet's curves and schematic pictures in `doc/plots/`, from their own runs of the benches
-at the locked corners (about 5 minutes on 8 cores; rsvg-convert from Debian's librsvg2-bin draws
-the schematics), with the numbers read off them in `doc/records/datasheet_figures.txt`:
+at the locked corners, the noise bench's spectra among them (about 10 minutes on 8 cores;
+rsvg-convert from Debian's librsvg2-bin draws the schematics), with the numbers read off them in
+`doc/records/datasheet_figures.txt`:
 
     make datasheet
 
