@@ -238,7 +238,7 @@ stab and kick decks with the cell changed:
   at most a few pF) brought the class-AB loops' crossover with the switch open from about 100 to
   50 MHz: 214 ns at ss_cold (kick).
 
-## Reading noise: three attempts short of 0.05 %
+## Reading noise: four attempts short of 0.05 %
 The reading noise is set by each buffer's own noise between the Miller loop's crossover and the
 class-AB loops' (10 to 100 MHz: EAU's loads MUN1 to MUN4, its pair, and EAD's diode MDN1 through
 MN's mirror ratio) and by the reference's common noise between 30 kHz and 1 MHz. Each attempt was
