@@ -67,7 +67,7 @@ Over the three locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high 
 ff_hot (ff, 1.98 V, 105 C, low passives), at code 8 and strip temperatures of 0 to 110 C unless
 stated. Typical is tt; a mismatch figure's typical is the median of its 30 seeds at tt, and its
 minimum and maximum cover the 30 seeds at each corner. Every figure is from `signoff run` on
-`signoff/nanrtd.toml` in the clean-clone CI run of commit 0483d89 (26 December 2026), with the
+`signoff/nanrtd.toml` in the clean-clone CI run of commit 86add38 (26 December 2026), with the
 mirror simulated from its extracted layout (capacitance only) and the other blocks from their
 schematics with estimated wire loads, unless its source says otherwise.
 
