@@ -383,7 +383,7 @@ results.
      - Project row ``reading_noise`` (at most 0.05 %). MN mirrors EAD's diode by 8 instead of
        12, EAU's tail grew from 6 to 10 units, and the output reservoir lowers the class-AB loops'
        crossover with the switch open.
-     - Bench ``noise`` at every corner: 0.140 % at tt, 0.131 % at ss_cold, 0.144 % at ff_hot, against 0.172, 0.162 and 0.175 % with release 1's buffer. The row is unmet after three
+     - Bench ``noise`` at every corner: 0.140 % at tt, 0.131 % at ss_cold, 0.144 % at ff_hot, against 0.172, 0.162 and 0.175 % with release 1's buffer. The row is unmet after four
        recorded attempts (``doc/failures.md``) and stands in ``signoff/pending`` with its best
        figure; the per-device summary is in the bench's output and in the table above.
    * - W3
