@@ -1,7 +1,6 @@
 import cmath
 import math
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "records"))
 import datasheet  # noqa: E402
+from noise_runs import CASES as NOISE_CASES, write_run  # noqa: E402
 
 GUARD = "rec guard 3.5e-05 8.0e-05 9.0e-05 0.266\nrec dc_state 1e-6\n"
 
@@ -391,7 +391,6 @@ def test_cell_parameters_missing_or_garbled_raises(tmp_path):
 
 # NOISE RUNS
 
-NOISE_CASES = ROOT / "tests" / "cases" / "noise"
 NOISE_SCRIPT = ROOT / "benches" / "lib" / "noise.py"
 GRID = decades(10, 1e9, 20)  # the noise bench's sweep
 OWN, COMMON = 1e-16, 4e-16  # V^2/Hz: each buffer's own (10 nV/rtHz) and the common part (20 nV/rtHz), white
@@ -400,21 +399,8 @@ OWN, COMMON = 1e-16, 4e-16  # V^2/Hz: each buffer's own (10 nV/rtHz) and the com
 def noise_folder(folder, own=OWN, common=COMMON):
     """A noise run: S_S = S_R = own + common, S_D = 2 own; the case's records and device summary (scaled to
     OUT_S's rms), and post.log as benches/lib/noise.py prints it."""
-    folder.mkdir(parents=True)
-    shutil.copy(NOISE_CASES / "run.log", folder / "run.log")
-    powers = {"out_s": own + common, "out_r": own + common, "out_sr": 2 * own}
-    for name, power in powers.items():
-        (folder / f"noise_{name}.dat").write_text("".join(f" {f:.10e}  {math.sqrt(power):.10e} \n" for f in GRID))
-    rms = math.sqrt((own + common) * (GRID[-1] - GRID[0]))
-    summary = (NOISE_CASES / "noise_devices_out_s.txt").read_text()
-    scale = rms / float(re.search(r"(?m)^onoise_total = (\S+)", summary)[1])
-    lines = []
-    for line in summary.split("\n"):
-        words = line.split()
-        if len(words) == 3 and words[0].startswith("onoise_total"):
-            line = f"{words[0]} = {float(words[2]) * scale:.10e}"
-        lines.append(line)
-    (folder / "noise_devices_out_s.txt").write_text("\n".join(lines))
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    write_run(folder, *(2 * [[own + common] * len(GRID)]), [2 * own] * len(GRID), f=GRID)
     done = subprocess.run([sys.executable, str(NOISE_SCRIPT)], cwd=ROOT, capture_output=True, text=True, timeout=60,
                           env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
