@@ -14,7 +14,9 @@ module nanrtd (
     output wire [63:0] STRIP_F,  // A
     input  wire [63:0] STRIP_S,  // V
     output wire [63:0] OUT_S,    // V
-    output wire [63:0] OUT_R     // V
+    output wire [63:0] OUT_R,    // V
+    input  wire [63:0] OGND_S,   // V, the buffers' output stages' returns, joined to AGND; the
+    input  wire [63:0] OGND_R    // model's buffers drive no DC load and return nothing here
 );
   import nanrtd_params::*;
 

@@ -15,7 +15,8 @@ module nanrtd_agree_tb;
   nanrtd dut (
       .AVDD(avdd), .AGND(agnd),
       .RANGE3(1'b1), .RANGE2(1'b0), .RANGE1(1'b0), .RANGE0(1'b0),
-      .STRIP_F(strip_f), .STRIP_S(strip_s), .OUT_S(out_s), .OUT_R(out_r)
+      .STRIP_F(strip_f), .STRIP_S(strip_s), .OUT_S(out_s), .OUT_R(out_r),
+      .OGND_S(agnd), .OGND_R(agnd)
   );
 
   nanrtd_tile tile (

@@ -22,7 +22,8 @@ module nanrtd_tb;
   nanrtd dut (
       .AVDD(avdd), .AGND(agnd),
       .RANGE3(range[3]), .RANGE2(range[2]), .RANGE1(range[1]), .RANGE0(range[0]),
-      .STRIP_F(strip_f), .STRIP_S(strip_s), .OUT_S(out_s), .OUT_R(out_r)
+      .STRIP_F(strip_f), .STRIP_S(strip_s), .OUT_S(out_s), .OUT_R(out_r),
+      .OGND_S(agnd), .OGND_R(agnd)
   );
 
   nanrtd_tile tile (

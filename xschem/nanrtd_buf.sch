@@ -112,13 +112,12 @@ N 3140 170 3145 170 {lab=AGND}
 N 3140 200 3140 210 {lab=AGND}
 N 3140 210 3140 240 {lab=AGND}
 N 3140 240 3360 240 {lab=AGND}
+N 3360 100 3390 100 {lab=AGND}
+N 3390 100 3390 240 {lab=AGND}
+N 3360 240 3390 240 {lab=AGND}
+N 3360 130 3360 180 {lab=OGND}
 N 3145 170 3145 210 {lab=AGND}
 N 3145 210 3140 210 {lab=AGND}
-N 3360 100 3365 100 {lab=AGND}
-N 3360 130 3360 140 {lab=AGND}
-N 3360 140 3360 240 {lab=AGND}
-N 3365 100 3365 140 {lab=AGND}
-N 3365 140 3360 140 {lab=AGND}
 N -300 -460 -160 -460 {lab=AVDD}
 N -160 -460 160 -460 {lab=AVDD}
 N -160 -390 -160 -460 {lab=AVDD}
@@ -325,6 +324,7 @@ C {iopin.sym} 3560 -100 0 0 {name=p7 lab=OUT}
 C {iopin.sym} -300 -260 0 1 {name=p8 lab=IB}
 C {iopin.sym} -300 -460 0 1 {name=p9 lab=AVDD}
 C {iopin.sym} -300 240 0 1 {name=p10 lab=AGND}
+C {iopin.sym} -300 280 0 1 {name=p11 lab=OGND}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -360 0 1 {name=MB
 W=10
 L=2
@@ -750,3 +750,5 @@ C {lab_pin.sym} 1080 130 0 0 {name=l35 sig_type=std_logic lab=AGND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 130 0 0 {name=CF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 100 0 1 {name=l36 sig_type=std_logic lab=inpf}
 C {lab_pin.sym} 1200 160 0 1 {name=l37 sig_type=std_logic lab=AGND}
+C {lab_pin.sym} 3360 180 0 1 {name=l38 sig_type=std_logic lab=OGND}
+T {own return: kick and I_Q stay off AGND} 3372 190 0 0 0.2 0.2 {}

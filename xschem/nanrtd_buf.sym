@@ -28,6 +28,8 @@ L 4 100 -60 120 -60 {}
 T {AVDD} 95 -66 0 1 0.2 0.2 {}
 L 4 100 -20 120 -20 {}
 T {AGND} 95 -26 0 1 0.2 0.2 {}
+L 4 100 20 120 20 {}
+T {OGND} 95 14 0 1 0.2 0.2 {}
 T {@symname} -60 225 0 0 0.25 0.25 {}
 T {@name} -60 -250 0 0 0.25 0.25 {}
 B 5 -122.5 -182.5 -117.5 -177.5 {name=INP dir=inout}
@@ -40,3 +42,4 @@ B 5 117.5 -142.5 122.5 -137.5 {name=OUT dir=inout}
 B 5 117.5 -102.5 122.5 -97.5 {name=IB dir=inout}
 B 5 117.5 -62.5 122.5 -57.5 {name=AVDD dir=inout}
 B 5 117.5 -22.5 122.5 -17.5 {name=AGND dir=inout}
+B 5 117.5 17.5 122.5 22.5 {name=OGND dir=inout}

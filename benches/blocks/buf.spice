@@ -33,20 +33,20 @@ ch n 0 1
 vscl scl 0 {vin} pulse({vin} {vin+0.01} 1u 1n 1n 10u 20u)
 rscl scl inp_cl {rsrc}
 bibcl ib_cl 0 i={ib27*(temper+273.15)/300.15}
-xcl inp_cl out_cl out_cl out_cl x_cl x_cl out_cl ib_cl avddcl 0 nanrtd_buf
+xcl inp_cl out_cl out_cl out_cl x_cl x_cl out_cl ib_cl avddcl 0 0 nanrtd_buf
 xlcl out_cl adcload
 izo 0 out_cl dc 0 ac 0
 
 * MAIN LOOP: break between OUT and INN
 xdmain inp_main ib_main drive
-xmain inp_main inn_main out_main out_main x_main x_main out_main ib_main avdd 0 nanrtd_buf
+xmain inp_main inn_main out_main out_main x_main x_main out_main ib_main avdd 0 0 nanrtd_buf
 xlmain out_main adcload
 vz_main inn_main out_main dc 0 ac 1
 iz_main 0 out_main dc 0 ac 0
 
 * MILLER LOOP: break between X and CCX, INN open
 xdmiller inp_miller ib_miller drive
-xmiller inp_miller inn_miller out_miller out_miller ccx_miller x_miller out_miller ib_miller avdd 0 nanrtd_buf
+xmiller inp_miller inn_miller out_miller out_miller ccx_miller x_miller out_miller ib_miller avdd 0 0 nanrtd_buf
 xlmiller out_miller adcload
 vz_miller x_miller ccx_miller dc 0 ac 1
 iz_miller 0 ccx_miller dc 0 ac 0
@@ -54,7 +54,7 @@ xh1miller inn_miller out_miller hold
 
 * UP LOOP: break between OUT and FBU, INN, Cc and FBD open
 xdup inp_up ib_up drive
-xup inp_up inn_up fbu_up fbd_up ccx_up x_up out_up ib_up avdd 0 nanrtd_buf
+xup inp_up inn_up fbu_up fbd_up ccx_up x_up out_up ib_up avdd 0 0 nanrtd_buf
 xlup out_up adcload
 vz_up fbu_up out_up dc 0 ac 1
 iz_up 0 out_up dc 0 ac 0
@@ -64,7 +64,7 @@ xh3up fbd_up out_up hold
 
 * DOWN LOOP: break between OUT and FBD, INN, Cc and FBU open
 xddown inp_down ib_down drive
-xdown inp_down inn_down fbu_down fbd_down ccx_down x_down out_down ib_down avdd 0 nanrtd_buf
+xdown inp_down inn_down fbu_down fbd_down ccx_down x_down out_down ib_down avdd 0 0 nanrtd_buf
 xldown out_down adcload
 vz_down fbd_down out_down dc 0 ac 1
 iz_down 0 out_down dc 0 ac 0
@@ -74,7 +74,7 @@ xh3down fbu_down out_down hold
 
 * JOINT CLASS-AB LOOP: FBU and FBD broken together, INN and Cc open
 xdboth inp_both ib_both drive
-xboth inp_both inn_both fb_both fb_both ccx_both x_both out_both ib_both avdd 0 nanrtd_buf
+xboth inp_both inn_both fb_both fb_both ccx_both x_both out_both ib_both avdd 0 0 nanrtd_buf
 xlboth out_both adcload
 vz_both fb_both out_both dc 0 ac 1
 iz_both 0 out_both dc 0 ac 0
@@ -83,7 +83,7 @@ xh2both ccx_both x_both hold
 
 * KICK: the discharged 2 pF connects through 500 Ohm at 1 us
 xdkick inp_kick ib_kick drive
-xkick inp_kick out_kick out_kick out_kick x_kick x_kick out_kick ib_kick avdd 0 nanrtd_buf
+xkick inp_kick out_kick out_kick out_kick x_kick x_kick out_kick ib_kick avdd 0 0 nanrtd_buf
 cwkick out_kick 0 1p
 vconn conn 0 pulse(0 1 1u 100p 100p 10u 20u)
 vrst rst 0 pulse(1 0 0.9u 100p 100p 10u 20u)

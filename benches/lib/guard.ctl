@@ -2,8 +2,9 @@
 * ngspice turns a failed operating point into a short transient one and goes on, so each op
 * bench checks the state it reached; the post script fails every figure of a run with a trip.
 let g_istrip = i(vret)
-let g_iqs = @m.xdut.xbufs.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
-let g_iqr = @m.xdut.xbufr.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
+* each buffer's class-AB current, from the ammeter on its output stage's return
+let g_iqs = i(vogs)
+let g_iqr = i(vogr)
 if g_istrip < 15u or g_istrip > 80u
   echo "guard: strip current out of its window"
 end

@@ -6,7 +6,11 @@
 
 .include pins.spice
 
-xdut avdd 0 r3 r2 r1 r0 strip_f strip_s out_s out_r nanrtd
+xdut avdd 0 r3 r2 r1 r0 strip_f strip_s out_s out_r ogs ogr nanrtd
+
+* OUTPUT STAGES' RETURNS, joined to AGND; the ammeters read each buffer's class-AB current
+vogs ogs 0 dc 0
+vogr ogr 0 dc 0
 
 * STRIP AT THE TILE
 * force and sense lines of about 1 mm of met2 each, and a return line of its own

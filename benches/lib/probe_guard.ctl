@@ -1,7 +1,7 @@
 * OPERATING-POINT GUARDS of the probed copy, as lib/guard.ctl for the top
 let g_istrip = i(vpret)
-let g_iqs = @m.xpbufs.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
-let g_iqr = @m.xpbufr.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
+let g_iqs = i(vpogs)
+let g_iqr = i(vpogr)
 if g_istrip < 15u or g_istrip > 80u
   echo "guard: strip current out of its window"
 end

@@ -27,8 +27,11 @@ xprref pir prr 0 nanrtd_rsense
 vprr prr 0 dc 0 pwl(0 0 1 0)
 
 * STRIP BUFFER AND REFERENCE BUFFER
-xpbufs pstrip_s pinn_s pfbu_s pfbd_s pccx_s px_s pout_s pibs avdd 0 nanrtd_buf
-xpbufr pir      pinn_r pfbu_r pfbd_r pccx_r px_r pout_r pibr avdd 0 nanrtd_buf
+xpbufs pstrip_s pinn_s pfbu_s pfbd_s pccx_s px_s pout_s pibs avdd 0 pogs nanrtd_buf
+xpbufr pir      pinn_r pfbu_r pfbd_r pccx_r px_r pout_r pibr avdd 0 pogr nanrtd_buf
+* the output stages' returns, as in the harness
+vpogs pogs 0 dc 0
+vpogr pogr 0 dc 0
 
 * main loop, OUT to INN
 vz_inn_s pinn_s b_inn_s dc 0 ac 0

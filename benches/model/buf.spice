@@ -10,8 +10,8 @@ rins ins inps 12k
 rinr inr inpr 12k
 
 * BUFFERS, wired as in the top
-xbufs inps outs outs outs xs xs outs ibs avdd 0 nanrtd_buf
-xbufr inpr outr outr outr xr xr outr ibr avdd 0 nanrtd_buf
+xbufs inps outs outs outs xs xs outs ibs avdd 0 0 nanrtd_buf
+xbufr inpr outr outr outr xr xr outr ibr avdd 0 0 nanrtd_buf
 
 * ADC INPUT, switch closed
 cws outs 0 1p
