@@ -1,5 +1,5 @@
 """Noise run folders for the tests of benches/lib/noise.py and of the datasheet's noise figures: the case's
-records, three spectra, and the case's per-device summary scaled to OUT_S's rms."""
+records, three spectra, the case's per-device summary scaled to OUT_S's rms, and the buffer's cells."""
 
 import math
 import re
@@ -35,4 +35,5 @@ def write_run(folder, out_s, out_r, out_sr, f=GRID, log=None, total=None):
             line = f"{words[0]} = {float(words[2]) * scale:.10e}"
         lines.append(line)
     (folder / "noise_devices_out_s.txt").write_text("\n".join(lines))
+    (folder / "cells.spice").write_text((CASES / "cells.spice").read_text())
     return folder

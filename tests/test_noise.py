@@ -130,7 +130,7 @@ def test_ten_largest_devices_listed_without_their_parts(tmp_path):
         "r.xdut.xref.xrv1.rbody",
         "r.xdut.xref.xrv10.rhead",
     ]
-    assert "of 11:" in text
+    assert "of 21:" in text
 
 
 # FAILURES: each must exit non-zero
@@ -209,7 +209,38 @@ FAULTS = {
         "no noise found for xdut.xbufs.xrm"),
     "poly_resistor_noiseless": (lambda d: edit_log(d, r"^rec poly xrs.xr1 .*$", "rec poly xrs.xr1 0 0"),
         "xrs.xr1 makes no noise"),
+    "buffer_cells_missing": (lambda d: (d / "cells.spice").unlink(),
+        "cells.spice"),
+    "buffer_resistor_not_in_cells": (lambda d: edit(d, "cells.spice", r"(?m)^XRF .*\n", ""),
+        "no resistor rf in nanrtd_buf"),
+    "buffer_resistor_on_other_nets": (lambda d: edit(d, "cells.spice", r"(?m)^XRZ zc CCX", "XRZ zc X"),
+        "no known resistor's nets"),
+    "buffer_resistor_twice": (lambda d: edit(d, "cells.spice", r"(?m)^(XRM .*)$", "\\1\nXRM2 gp zm AGND sky130_fd_pr__res_high_po W=1.41 L=12"),
+        "two resistors between gp and zm"),
+    "buffer_share_missing": (lambda d: edit(d, "noise_devices_out_s.txt", r"(?m)^onoise_total_r\.xdut\.xbufr\.xrz\..*\n", ""),
+        "no noise found for xdut.xbufr.rz"),
+    "buffer_share_zero": (lambda d: edit(d, "noise_devices_out_s.txt", r"(?m)^(onoise_total_r\.xdut\.xbufs\.xrf\.rhead_thermal) = .*$", "\\1 = 0"),
+        "xdut.xbufs.rf (xdut.xbufs.xrf) makes no noise"),
 }
+
+
+def edit(folder, name, old, new):
+    path = folder / name
+    text = path.read_text()
+    changed = re.sub(old, new, text)
+    assert changed != text, f"{name}: the case's edit found nothing"
+    path.write_text(changed)
+
+
+def test_buffer_resistors_found_by_their_nets_under_other_names(tmp_path):
+    """An extracted buffer's resistors carry other names (X0, X1, ...): its labelled nets find them."""
+    folder = good(tmp_path)
+    for old, new in (("xrz", "x7"), ("xrm", "x12"), ("xrf", "x30")):
+        edit(folder, "cells.spice", rf"(?m)^{old.upper()} ", f"{new.upper()} ")
+        edit(folder, "noise_devices_out_s.txt", rf"\.{old}\.", f".{new}.")
+    code, values, text = run(folder)
+    assert code == 0, text
+    assert "reading_noise_pct" in values
 
 
 def test_good_case_passes(tmp_path):
@@ -270,7 +301,8 @@ def instances(text):
 
 def test_every_poly_resistor_of_the_channel_is_checked():
     """benches/lib/poly_noise.ctl names every res_high_po of the harness, the top and the cells' netlists
-    (make netlist), so that a resistor added or renamed in a cell shows here."""
+    (make netlist) but the buffers', which noise.py finds by their nets, so that a resistor added or
+    renamed in a cell shows here."""
     texts = [(ROOT / "benches" / "lib" / "harness.spice").read_text(), (ROOT / "spice" / "nanrtd.spice").read_text()]
     for cell in ("nanrtd_rsense", "nanrtd_ref", "nanrtd_mirror", "nanrtd_buf"):
         path = ROOT / "build" / "xschem" / f"{cell}.spice"
@@ -291,5 +323,10 @@ def test_every_poly_resistor_of_the_channel_is_checked():
     channel = {path for name, cell in harness if cell in cells for path in walk(name + ".", cell)}
     checked = re.findall(r"(?m)^echo \"rec poly (\S+) \$&onoise_total_r\.\1\.rbody_thermal \$&onoise_total_r\.\1\.rhead_thermal\"$",
                          POLY.read_text())
+    # the buffers' own, found by their nets in the simulated cells
+    sys.path.insert(0, str(ROOT / "benches" / "lib"))
+    import noise
+    found = noise.buffer_resistors((ROOT / "build" / "xschem" / "nanrtd_buf.spice").read_text())
+    checked += [f"{path}.{instance}" for path in noise.BUFFER_INSTANCES for instance in found.values()]
     assert len(channel) == 53
     assert sorted(checked) == sorted(channel)

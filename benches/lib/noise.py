@@ -12,6 +12,7 @@ V the outputs' mean voltage. An estimate: ngspice has no periodic noise analysis
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +26,12 @@ TOTAL_AGREES = 0.02  # the spectrum's integral against ngspice's own total of OU
 TOP = 10  # contributors listed
 SPECTRA = {"out_s": "noise_out_s.dat", "out_r": "noise_out_r.dat", "out_sr": "noise_out_sr.dat"}
 DEVICES = "noise_devices_out_s.txt"
+CELLS = "cells.spice"  # the cells as this run simulated them, schematic or extracted, written by signoff
+# each buffer's poly resistors by the nets at their ends: a drawn buffer's devices are renumbered, its
+# labelled nets keep their names
+BUFFER = "nanrtd_buf"
+BUFFER_INSTANCES = ("xdut.xbufs", "xdut.xbufr")
+BUFFER_RESISTORS = {frozenset({"zc", "ccx"}): "rz", frozenset({"zm", "gp"}): "rm", frozenset({"inpf", "inp"}): "rf"}
 
 
 # INTEGRALS over a sweep, the density taken linear in f between points
@@ -127,6 +134,54 @@ def device_shares(path):
     return total, devices
 
 
+# THE BUFFERS' POLY RESISTORS
+
+def buffer_resistors(cells_text):
+    """{role: instance} of the res_high_po devices in the buffer's subcircuit, found by their two end nets."""
+    found, inside = {}, False
+    for line in re.sub(r"\n\+", " ", cells_text).split("\n"):
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == BUFFER
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0][0] == "x" and "sky130_fd_pr__res_high_po" in words:
+            role = BUFFER_RESISTORS.get(frozenset(words[1:3]))
+            if role is None:
+                raise BenchError(f"{CELLS}: {words[0]} of {BUFFER} joins {' and '.join(words[1:3])}, no known resistor's nets")
+            if role in found:
+                raise BenchError(f"{CELLS}: {BUFFER} has two resistors between {' and '.join(sorted(words[1:3]))}")
+            found[role] = words[0]
+    missing = sorted(set(BUFFER_RESISTORS.values()) - set(found))
+    if missing:
+        raise BenchError(f"{CELLS}: no resistor {', '.join(missing)} in {BUFFER}")
+    return found
+
+
+def buffer_poly_shares(cells_text, summary_text):
+    """[(resistor, body share, head share)] of OUT_S for each buffer's poly resistors, keyed by their nets;
+    BenchError where one has no share or none above zero."""
+    shares = {}
+    for line in summary_text.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            shares[words[0]] = words[2]
+    checked = []
+    for role, instance in sorted(buffer_resistors(cells_text).items()):
+        for path in BUFFER_INSTANCES:
+            name = f"{path}.{role}"
+            values = [shares.get(f"onoise_total_r.{path}.{instance}.r{part}_thermal") for part in ("body", "head")]
+            if None in values:
+                raise BenchError(f"{DEVICES}: no noise found for {name} ({path}.{instance})")
+            body, head = numbers(values, 2, name)
+            if min(body, head) <= 0:
+                raise BenchError(f"{DEVICES}: {name} ({path}.{instance}) makes no noise")
+            checked.append((name, body, head))
+    return checked
+
+
 # FIGURES
 
 def reading(text, folder):
@@ -155,6 +210,8 @@ def reading(text, folder):
             raise BenchError(f"rec poly: no noise found for {' '.join(fields) or 'a resistor'}")
         if min(numbers(fields[1:], 2, f"rec poly {fields[0]}")) <= 0:
             raise BenchError(f"rec poly: {fields[0]} makes no noise")
+
+    buffer_poly_shares((Path(folder) / CELLS).read_text(), (Path(folder) / DEVICES).read_text())
 
     f, s = spectra(folder)
     band = (max(BAND[0], f[0]), min(BAND[1], f[-1]))  # the sweep's ends as written, within 1e-9 of the band's

@@ -6,7 +6,9 @@
 * is (tests/test_noise.py). So this file adds no source; it records each poly resistor's share of
 * OUT_S, body and head, and benches/lib/noise.py fails a run in which one is missing or zero, as a
 * kit whose cards set the resistors noiseless, or a resistor renamed in a cell, would leave it.
-* Flat names of every res_high_po of the channel; the mirror has none.
+* Flat names of every res_high_po of the channel but the buffers'; the mirror has none. The
+* buffers' Rz, RM and RF are found by their nets in the cells that the run simulated (noise.py),
+* since a drawn buffer's devices are renumbered.
 * STRIP, at the tile in the harness
 echo "rec poly xrs.xr1 $&onoise_total_r.xrs.xr1.rbody_thermal $&onoise_total_r.xrs.xr1.rhead_thermal"
 echo "rec poly xrs.xr2 $&onoise_total_r.xrs.xr2.rbody_thermal $&onoise_total_r.xrs.xr2.rhead_thermal"
@@ -57,10 +59,3 @@ echo "rec poly xdut.xref.xrv35 $&onoise_total_r.xdut.xref.xrv35.rbody_thermal $&
 echo "rec poly xdut.xref.xrv36 $&onoise_total_r.xdut.xref.xrv36.rbody_thermal $&onoise_total_r.xdut.xref.xrv36.rhead_thermal"
 echo "rec poly xdut.xref.xrv37 $&onoise_total_r.xdut.xref.xrv37.rbody_thermal $&onoise_total_r.xdut.xref.xrv37.rhead_thermal"
 echo "rec poly xdut.xref.xrv38 $&onoise_total_r.xdut.xref.xrv38.rbody_thermal $&onoise_total_r.xdut.xref.xrv38.rhead_thermal"
-* BUFFERS: Rz and RM of each
-echo "rec poly xdut.xbufs.xrz $&onoise_total_r.xdut.xbufs.xrz.rbody_thermal $&onoise_total_r.xdut.xbufs.xrz.rhead_thermal"
-echo "rec poly xdut.xbufs.xrm $&onoise_total_r.xdut.xbufs.xrm.rbody_thermal $&onoise_total_r.xdut.xbufs.xrm.rhead_thermal"
-echo "rec poly xdut.xbufs.xrf $&onoise_total_r.xdut.xbufs.xrf.rbody_thermal $&onoise_total_r.xdut.xbufs.xrf.rhead_thermal"
-echo "rec poly xdut.xbufr.xrz $&onoise_total_r.xdut.xbufr.xrz.rbody_thermal $&onoise_total_r.xdut.xbufr.xrz.rhead_thermal"
-echo "rec poly xdut.xbufr.xrm $&onoise_total_r.xdut.xbufr.xrm.rbody_thermal $&onoise_total_r.xdut.xbufr.xrm.rhead_thermal"
-echo "rec poly xdut.xbufr.xrf $&onoise_total_r.xdut.xbufr.xrf.rbody_thermal $&onoise_total_r.xdut.xbufr.xrf.rhead_thermal"
