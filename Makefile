@@ -17,19 +17,26 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-# the mirror's layout from its Magic script; Magic exits 0 after a script error, so the old GDS
-# goes first and a missing one fails
+# the drawn cells' layouts from their Magic scripts, each with its own log; Magic exits 0 after a
+# script error, so the old GDS goes first and a missing one fails
 .PHONY: layout layout-plot
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/nanrtd_mirror.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/nanrtd_mirror.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s build/layout/nanrtd_mirror.gds || { tail -20 build/layout/magic.log; exit 1; }
+	  layout/nanrtd_mirror.tcl </dev/null >build/layout/nanrtd_mirror.log 2>&1
+	@test -s build/layout/nanrtd_mirror.gds || { tail -20 build/layout/nanrtd_mirror.log; exit 1; }
+	@rm -f build/layout/nanrtd_buf.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/nanrtd_buf.tcl </dev/null >build/layout/nanrtd_buf.log 2>&1
+	@test -s build/layout/nanrtd_buf.gds || { tail -20 build/layout/nanrtd_buf.log; exit 1; }
 
-# its picture for the datasheet
+# their pictures for the datasheet: the whole block and a detail box (um); the buffer's detail,
+# its output stage and error amplifiers, is drawn without the MIM plates that lie over it
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/nanrtd_mirror.gds doc/plots/mirror_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/nanrtd_buf.gds doc/plots/buf_layout.png \
+	  84 44 146 104 1495 720 71/20,89/44,70/44,70/20
 
 # the main function: the whole channel at typical, from power-up
 channel: netlist layout

@@ -6,13 +6,21 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
+# usage: plot_layout.py GDS PNG [X1 Y1 X2 Y2 [WIDTH HEIGHT [HIDE]]]
+# the whole block on the left at full height, the detail box (um) on the right in what width is left;
+# HIDE lists layers (as 71/20,89/44) left out of the detail, such as the MIM plates over its devices
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/nanrtd_mirror.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/mirror_layout.png"
 
 # PANELS
 WIDTH, HEIGHT, GAP = 800, 800, 10
-# detail: top ring row, rows 0 and 1 with their cascodes, gate lines and rails
+# detail, by default the mirror's: top ring row, rows 0 and 1 with their cascodes, gate lines and rails
 DETAIL = db.DBox(-7.0, -43.0, 48.0, 27.0)
+if len(sys.argv) > 6:
+    DETAIL = db.DBox(*[float(v) for v in sys.argv[3:7]])
+if len(sys.argv) > 8:
+    WIDTH, HEIGHT = int(sys.argv[7]), int(sys.argv[8])
+HIDE = sys.argv[9].split(",") if len(sys.argv) > 9 else []
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -26,6 +34,11 @@ whole = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
 left_w = round(HEIGHT * whole.width() / whole.height())
 right_w = WIDTH - left_w - GAP
 left = view.get_pixels_with_options(left_w, HEIGHT, 1, 1, 0, whole)
+layer = view.begin_layers()
+while not layer.at_end():
+    if layer.current().source.split("@")[0] in HIDE:
+        layer.current().visible = False
+    layer.next()
 right = view.get_pixels_with_options(right_w, HEIGHT, 1, 1, 0, DETAIL)
 
 # COMPOSE
