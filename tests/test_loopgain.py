@@ -94,6 +94,38 @@ def synthetic(path, margin_deg, crossing=1e6):
     path.write_text("\n".join(lines) + "\n")
 
 
+def shaped(path, phase_of, crossing=1e6):
+    """A loop of gain crossing / f whose phase in degrees follows phase_of(f), as wrdata writes it."""
+    lines = []
+    for n in range(61):
+        f = 10 ** (3 + n * 0.1)
+        gain = (crossing / f) * cmath.exp(1j * math.radians(phase_of(f)))
+        lines.append(f"{f:.8e} {gain.real:.8e} {gain.imag:.8e} {f:.8e} 0 0")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("swing", [+1, -1])
+def test_phase_through_180_above_unity_gain_fails(tmp_path, swing):
+    """Phase that passes +180 (an unstable pole with the loop broken) or -180 (conditional stability)
+    while the gain is above 1, then comes back to -120 degrees at the crossover: no margin is read."""
+    def phase_of(f):
+        bump = 260.0 * math.exp(-math.log10(f / 3e4) ** 2 / 0.3)
+        return swing * bump - 120.0 * math.log10(f / 1e3) / 3.0
+    shaped(tmp_path / "main__a.loop", phase_of)
+    code, figures = post(tmp_path, "main")
+    assert code == 0
+    assert figures["pm_main_deg"] == loopgain.FAILED
+
+
+def test_phase_bump_short_of_180_keeps_its_margin(tmp_path):
+    def phase_of(f):
+        return 100.0 * math.exp(-math.log10(f / 3e4) ** 2 / 0.3) - 120.0 * math.log10(f / 1e3) / 3.0
+    shaped(tmp_path / "main__a.loop", phase_of)
+    code, figures = post(tmp_path, "main")
+    assert code == 0
+    assert figures["pm_main_deg"] == pytest.approx(180.0 - 120.0 + 100.0 * math.exp(-math.log10(1e6 / 3e4) ** 2 / 0.3), abs=0.5)
+
+
 @pytest.mark.parametrize("first, second", [(62.0, 48.0), (48.0, 62.0)])
 def test_least_margin_over_files_either_order(tmp_path, first, second):
     synthetic(tmp_path / "main__a.loop", first)

@@ -47,8 +47,10 @@ def read_loop(path):
 def margin(freqs, gains):
     """(phase margin in degrees, crossover in Hz): the least margin over every 0 dB crossing.
 
-    A loop whose gain never crosses 0 dB inside the sweep, or whose phase at the lowest frequency lies
-    outside -150 to +90 degrees (positive feedback at DC), gets FAILED and a crossover of 0."""
+    A loop whose gain never crosses 0 dB inside the sweep, whose phase at the lowest frequency lies
+    outside -150 to +90 degrees (positive feedback at DC), or whose phase reaches -180 or +180 degrees
+    while its gain is above 1 (conditionally stable, or unstable with the loop broken, where a margin
+    means nothing) gets FAILED and a crossover of 0."""
     if not -150.0 < math.degrees(cmath.phase(gains[0])) < 90.0:
         return FAILED, 0.0
     phases, last = [], 0.0
@@ -56,6 +58,8 @@ def margin(freqs, gains):
         step = math.degrees(cmath.phase(gain)) - last
         last += step - 360.0 * round(step / 360.0)
         phases.append(last)
+    if any(abs(gain) > 1 and abs(phase) >= 180.0 for gain, phase in zip(gains, phases)):
+        return FAILED, 0.0
     found = []
     for n in range(1, len(freqs)):
         low, high = abs(gains[n - 1]), abs(gains[n])
