@@ -49,9 +49,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set nb = "b_cc_{$b}"
       .include lib/tian.ctl
 
-      * pull-up loop alone: INN, Cc and FBD open
+      * pull-up loop alone: INN, Cc and FBD open, X held
       alter rs_cc_{$b} = 1e15
       alter rg_cc_{$b} = 1m
+      alter rg_x_{$b} = 1m
       alter rs_fbd_{$b} = 1e15
       alter rg_fbd_{$b} = 1m
       set kind = up
@@ -60,7 +61,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set nb = "b_fbu_{$b}"
       .include lib/tian.ctl
 
-      * pull-down loop alone: INN, Cc and FBU open
+      * pull-down loop alone: INN, Cc and FBU open, X held
       alter rs_fbd_{$b} = 1m
       alter rg_fbd_{$b} = 1e15
       alter rs_fbu_{$b} = 1e15
@@ -71,7 +72,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       set nb = "b_fbd_{$b}"
       .include lib/tian.ctl
 
-      * joint class-AB loop: FBU and FBD joined, one break from OUT; INN and Cc open
+      * joint class-AB loop: FBU and FBD joined, one break from OUT; INN and Cc open, X held
       alter rg_fbu_{$b} = 1e15
       alter rs_fbd_{$b} = 1e15
       alter rj_u_{$b} = 1m
@@ -89,6 +90,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       alter rs_j_{$b} = 1e15
       alter rs_fbu_{$b} = 1m
       alter rs_fbd_{$b} = 1m
+      alter rg_x_{$b} = 1e15
       alter rs_cc_{$b} = 1m
       alter rg_cc_{$b} = 1e15
       alter rs_inn_{$b} = 1m

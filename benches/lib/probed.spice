@@ -103,6 +103,15 @@ rs_cc_r b_cc_r pccx_r 1m
 cg_cc_r pccx_r g_cc_r 1
 rg_cc_r g_cc_r 0 1e15
 
+* hold of the first stage's output X, for the class-AB loops alone
+* With INN and the local loop both open, the three stages' forward gain from the pair's other input
+* to OUT reaches 1e8, and the drawn buffer's 0.2 fF from OUT to inpf closes a loop around it that
+* the channel never has (its main loop holds X). Holding X for AC takes the main amplifier out.
+cg_x_s px_s g_x_s 1
+rg_x_s g_x_s 0 1e15
+cg_x_r px_r g_x_r 1
+rg_x_r g_x_r 0 1e15
+
 * WIRE LOADS, as in the top
 cpw_ibs  pibs  0 40f
 cpw_ibr  pibr  0 40f

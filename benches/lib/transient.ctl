@@ -21,3 +21,5 @@ alter cg_fbd_s = 1f
 alter cg_fbd_r = 1f
 alter cg_cc_s = 1f
 alter cg_cc_r = 1f
+alter cg_x_s = 1f
+alter cg_x_r = 1f
