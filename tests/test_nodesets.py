@@ -18,13 +18,18 @@ SAMPLE = """* Intermediate Transient Solution
 .ic v(xpref.dr) = 0.70
 .ic v(pmis) = 0.32
 .ic v(pstrip_f) = 0.32
+.ic v(xdut.xbufs.gp) = 0.95
+.ic v(xdut.xbufs.x18.x0.rb) = 0.57
+.ic v(xpbufr.gn) = 0.52
+.ic v(xpbufr.x89.x0.rb) = 0.69
 """
 
 
 def test_split_keeps_circuit_nodes_and_drops_driven_inner_and_break_nodes():
     top, probed = nodesets.split(nodesets.read(SAMPLE))
-    assert top == {"xdut.vgl": 0.648669, "out_s": 0.315}
-    assert probed == {"pvgl": 0.648669, "xpref.dr": 0.70, "pstrip_f": 0.32}  # pmis is pstrip_f through an ammeter
+    assert top == {"xdut.vgl": 0.648669, "out_s": 0.315, "xdut.xbufs.gp": 0.95}
+    # pmis is pstrip_f through an ammeter; a drawn buffer keeps its nets, not its devices' inner nodes
+    assert probed == {"pvgl": 0.648669, "xpref.dr": 0.70, "pstrip_f": 0.32, "xpbufr.gn": 0.52}
 
 
 def test_deck_writes_nodesets_in_order():

@@ -232,6 +232,17 @@ def edit(folder, name, old, new):
     path.write_text(changed)
 
 
+def test_extracted_resistor_model_one_level_down(tmp_path):
+    """An extraction gives the kit's res_high_po_1p41, whose res_high_po sits one level further down."""
+    folder = good(tmp_path)
+    edit(folder, "cells.spice", r"(?m)^XRZ zc CCX AGND sky130_fd_pr__res_high_po W=1.41 L=50.*$",
+         "X18 zc CCX AGND sky130_fd_pr__res_high_po_1p41 l=50")
+    edit(folder, "noise_devices_out_s.txt", r"\.xrz\.", ".x18.x0.")
+    code, values, text = run(folder)
+    assert code == 0, text
+    assert "reading_noise_pct" in values
+
+
 def test_buffer_resistors_found_by_their_nets_under_other_names(tmp_path):
     """An extracted buffer's resistors carry other names (X0, X1, ...): its labelled nets find them."""
     folder = good(tmp_path)

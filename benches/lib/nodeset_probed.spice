@@ -1,21 +1,23 @@
 * Nodesets of the stability bench's probed copy, written by benches/lib/nodesets.py (make nodesets) from the operating
 * point at ss_cold, code 8: a starting point only, each bench guards the state it reaches.
-.nodeset v(pccx_r)=0.566772
-.nodeset v(pccx_s)=0.56677
+.nodeset v(pccx_r)=0.566719
+.nodeset v(pccx_s)=0.566717
 .nodeset v(peao)=0.661588
-.nodeset v(pfbd_r)=0.316669
-.nodeset v(pfbd_s)=0.316813
-.nodeset v(pfbu_r)=0.316669
-.nodeset v(pfbu_s)=0.316813
-.nodeset v(pibr)=0.86444
-.nodeset v(pibs)=0.86444
-.nodeset v(pinn_r)=0.316669
-.nodeset v(pinn_s)=0.316813
+.nodeset v(pfbd_r)=0.316666
+.nodeset v(pfbd_s)=0.31681
+.nodeset v(pfbu_r)=0.316666
+.nodeset v(pfbu_s)=0.31681
+.nodeset v(pibr)=0.862908
+.nodeset v(pibs)=0.862908
+.nodeset v(pinn_r)=0.316666
+.nodeset v(pinn_s)=0.31681
 .nodeset v(pir)=0.31662
-.nodeset v(pj_r)=0.316669
-.nodeset v(pj_s)=0.316813
-.nodeset v(pout_r)=0.316669
-.nodeset v(pout_s)=0.316813
+.nodeset v(pj_r)=0.316666
+.nodeset v(pj_s)=0.31681
+.nodeset v(pogr)=0
+.nodeset v(pogs)=0
+.nodeset v(pout_r)=0.316666
+.nodeset v(pout_s)=0.31681
 .nodeset v(pstrip_f)=0.319635
 .nodeset v(pstrip_s)=0.316763
 .nodeset v(ptb)=0.000143598
@@ -26,51 +28,45 @@
 .nodeset v(pvgl)=0.661588
 .nodeset v(pvs)=0.188727
 .nodeset v(pvsr)=0.188727
-.nodeset v(px_r)=0.566772
-.nodeset v(px_s)=0.56677
-.nodeset v(xpbufr.dd)=0.553108
-.nodeset v(xpbufr.gn)=0.554584
-.nodeset v(xpbufr.gp)=0.687823
+.nodeset v(px_r)=0.566719
+.nodeset v(px_s)=0.566717
+.nodeset v(xpbufr.dd)=0.553094
+.nodeset v(xpbufr.gn)=0.55424
+.nodeset v(xpbufr.gp)=0.688579
 .nodeset v(xpbufr.inpf)=0.31662
-.nodeset v(xpbufr.nb)=0.641948
-.nodeset v(xpbufr.pd)=0.514596
-.nodeset v(xpbufr.t1)=0.981915
-.nodeset v(xpbufr.td)=0.968612
-.nodeset v(xpbufr.tu)=0.991441
-.nodeset v(xpbufr.u1)=0.563822
-.nodeset v(xpbufr.u2)=0.561762
-.nodeset v(xpbufr.xd)=0.560286
-.nodeset v(xpbufr.xrf.rb)=0.31662
-.nodeset v(xpbufr.xrm.rb)=0.687823
-.nodeset v(xpbufr.xrz.rb)=0.566772
-.nodeset v(xpbufr.y)=0.313842
-.nodeset v(xpbufr.zc)=0.566772
-.nodeset v(xpbufr.zm)=0.687823
-.nodeset v(xpbufs.dd)=0.553107
-.nodeset v(xpbufs.gn)=0.554583
-.nodeset v(xpbufs.gp)=0.687818
+.nodeset v(xpbufr.nb)=0.642666
+.nodeset v(xpbufr.pd)=0.514864
+.nodeset v(xpbufr.t1)=0.982221
+.nodeset v(xpbufr.td)=1.07235
+.nodeset v(xpbufr.tu)=0.991491
+.nodeset v(xpbufr.u1)=0.563595
+.nodeset v(xpbufr.u2)=0.561529
+.nodeset v(xpbufr.xd)=0.560606
+.nodeset v(xpbufr.y)=0.313833
+.nodeset v(xpbufr.zc)=0.566719
+.nodeset v(xpbufr.zm)=0.688579
+.nodeset v(xpbufs.dd)=0.553093
+.nodeset v(xpbufs.gn)=0.554239
+.nodeset v(xpbufs.gp)=0.688573
 .nodeset v(xpbufs.inpf)=0.316763
-.nodeset v(xpbufs.nb)=0.641948
-.nodeset v(xpbufs.pd)=0.514597
-.nodeset v(xpbufs.t1)=0.982058
-.nodeset v(xpbufs.td)=0.968748
-.nodeset v(xpbufs.tu)=0.991581
-.nodeset v(xpbufs.u1)=0.563822
-.nodeset v(xpbufs.u2)=0.561761
-.nodeset v(xpbufs.xd)=0.560286
-.nodeset v(xpbufs.xrf.rb)=0.316763
-.nodeset v(xpbufs.xrm.rb)=0.687818
-.nodeset v(xpbufs.xrz.rb)=0.56677
-.nodeset v(xpbufs.y)=0.313985
-.nodeset v(xpbufs.zc)=0.56677
-.nodeset v(xpbufs.zm)=0.687818
+.nodeset v(xpbufs.nb)=0.642666
+.nodeset v(xpbufs.pd)=0.514864
+.nodeset v(xpbufs.t1)=0.982364
+.nodeset v(xpbufs.td)=1.07249
+.nodeset v(xpbufs.tu)=0.991631
+.nodeset v(xpbufs.u1)=0.563595
+.nodeset v(xpbufs.u2)=0.561529
+.nodeset v(xpbufs.xd)=0.560605
+.nodeset v(xpbufs.y)=0.313976
+.nodeset v(xpbufs.zc)=0.566717
+.nodeset v(xpbufs.zm)=0.688573
 .nodeset v(xpref.dm)=0.644663
 .nodeset v(xpref.dr)=0.700696
 .nodeset v(xpref.drx)=0.174569
 .nodeset v(xpref.e1)=0.77057
 .nodeset v(xpref.e2)=0.720925
-.nodeset v(xpref.ibrx)=0.186428
-.nodeset v(xpref.ibsx)=0.186428
+.nodeset v(xpref.ibrx)=0.186411
+.nodeset v(xpref.ibsx)=0.186411
 .nodeset v(xpref.m1)=1.10777
 .nodeset v(xpref.m2)=1.10778
 .nodeset v(xpref.mc)=1.1083

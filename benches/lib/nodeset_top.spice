@@ -1,63 +1,57 @@
 * Nodesets of the top in its harness, written by benches/lib/nodesets.py (make nodesets) from the operating
 * point at ss_cold, code 8: a starting point only, each bench guards the state it reaches.
-.nodeset v(out_r)=0.316669
-.nodeset v(out_s)=0.316813
+.nodeset v(out_r)=0.316666
+.nodeset v(out_s)=0.31681
 .nodeset v(strip_f)=0.319635
 .nodeset v(strip_s)=0.316763
 .nodeset v(tb)=0.000143598
 .nodeset v(tf)=0.316763
 .nodeset v(tr)=0.000143598
-.nodeset v(xdut.ibr)=0.86444
-.nodeset v(xdut.ibs)=0.86444
+.nodeset v(xdut.ibr)=0.862908
+.nodeset v(xdut.ibs)=0.862908
 .nodeset v(xdut.ir)=0.31662
 .nodeset v(xdut.vbc)=0.335442
 .nodeset v(xdut.vbp)=0.188727
 .nodeset v(xdut.vgl)=0.661588
 .nodeset v(xdut.vs)=0.188727
-.nodeset v(xdut.xbufr.dd)=0.553108
-.nodeset v(xdut.xbufr.gn)=0.554584
-.nodeset v(xdut.xbufr.gp)=0.687823
+.nodeset v(xdut.xbufr.dd)=0.553094
+.nodeset v(xdut.xbufr.gn)=0.55424
+.nodeset v(xdut.xbufr.gp)=0.688579
 .nodeset v(xdut.xbufr.inpf)=0.31662
-.nodeset v(xdut.xbufr.nb)=0.641948
-.nodeset v(xdut.xbufr.pd)=0.514596
-.nodeset v(xdut.xbufr.t1)=0.981915
-.nodeset v(xdut.xbufr.td)=0.968612
-.nodeset v(xdut.xbufr.tu)=0.991441
-.nodeset v(xdut.xbufr.u1)=0.563822
-.nodeset v(xdut.xbufr.u2)=0.561762
-.nodeset v(xdut.xbufr.xd)=0.560286
-.nodeset v(xdut.xbufr.xrf.rb)=0.31662
-.nodeset v(xdut.xbufr.xrm.rb)=0.687823
-.nodeset v(xdut.xbufr.xrz.rb)=0.566772
-.nodeset v(xdut.xbufr.y)=0.313842
-.nodeset v(xdut.xbufr.zc)=0.566772
-.nodeset v(xdut.xbufr.zm)=0.687823
-.nodeset v(xdut.xbufs.dd)=0.553107
-.nodeset v(xdut.xbufs.gn)=0.554583
-.nodeset v(xdut.xbufs.gp)=0.687818
+.nodeset v(xdut.xbufr.nb)=0.642666
+.nodeset v(xdut.xbufr.pd)=0.514864
+.nodeset v(xdut.xbufr.t1)=0.982221
+.nodeset v(xdut.xbufr.td)=1.07235
+.nodeset v(xdut.xbufr.tu)=0.991491
+.nodeset v(xdut.xbufr.u1)=0.563595
+.nodeset v(xdut.xbufr.u2)=0.561529
+.nodeset v(xdut.xbufr.xd)=0.560606
+.nodeset v(xdut.xbufr.y)=0.313833
+.nodeset v(xdut.xbufr.zc)=0.566719
+.nodeset v(xdut.xbufr.zm)=0.688579
+.nodeset v(xdut.xbufs.dd)=0.553093
+.nodeset v(xdut.xbufs.gn)=0.554239
+.nodeset v(xdut.xbufs.gp)=0.688573
 .nodeset v(xdut.xbufs.inpf)=0.316763
-.nodeset v(xdut.xbufs.nb)=0.641948
-.nodeset v(xdut.xbufs.pd)=0.514597
-.nodeset v(xdut.xbufs.t1)=0.982058
-.nodeset v(xdut.xbufs.td)=0.968748
-.nodeset v(xdut.xbufs.tu)=0.991581
-.nodeset v(xdut.xbufs.u1)=0.563822
-.nodeset v(xdut.xbufs.u2)=0.561761
-.nodeset v(xdut.xbufs.xd)=0.560286
-.nodeset v(xdut.xbufs.xrf.rb)=0.316763
-.nodeset v(xdut.xbufs.xrm.rb)=0.687818
-.nodeset v(xdut.xbufs.xrz.rb)=0.56677
-.nodeset v(xdut.xbufs.y)=0.313985
-.nodeset v(xdut.xbufs.zc)=0.56677
-.nodeset v(xdut.xbufs.zm)=0.687818
-.nodeset v(xdut.xr)=0.566772
+.nodeset v(xdut.xbufs.nb)=0.642666
+.nodeset v(xdut.xbufs.pd)=0.514864
+.nodeset v(xdut.xbufs.t1)=0.982364
+.nodeset v(xdut.xbufs.td)=1.07249
+.nodeset v(xdut.xbufs.tu)=0.991631
+.nodeset v(xdut.xbufs.u1)=0.563595
+.nodeset v(xdut.xbufs.u2)=0.561529
+.nodeset v(xdut.xbufs.xd)=0.560605
+.nodeset v(xdut.xbufs.y)=0.313976
+.nodeset v(xdut.xbufs.zc)=0.566717
+.nodeset v(xdut.xbufs.zm)=0.688573
+.nodeset v(xdut.xr)=0.566719
 .nodeset v(xdut.xref.dm)=0.644663
 .nodeset v(xdut.xref.dr)=0.700696
 .nodeset v(xdut.xref.drx)=0.174569
 .nodeset v(xdut.xref.e1)=0.77057
 .nodeset v(xdut.xref.e2)=0.720925
-.nodeset v(xdut.xref.ibrx)=0.186428
-.nodeset v(xdut.xref.ibsx)=0.186428
+.nodeset v(xdut.xref.ibrx)=0.186411
+.nodeset v(xdut.xref.ibsx)=0.186411
 .nodeset v(xdut.xref.m1)=1.10777
 .nodeset v(xdut.xref.m2)=1.10778
 .nodeset v(xdut.xref.mc)=1.1083
@@ -161,7 +155,7 @@
 .nodeset v(xdut.xrref.xr1.rb)=0.218171
 .nodeset v(xdut.xrref.xr2.rb)=0.112631
 .nodeset v(xdut.xrref.xr3.rb)=0.0070908
-.nodeset v(xdut.xs)=0.56677
+.nodeset v(xdut.xs)=0.566717
 .nodeset v(xrs.n1)=0.211223
 .nodeset v(xrs.n2)=0.105683
 .nodeset v(xrs.xr1.rb)=0.218314

@@ -4,8 +4,9 @@ An operating point of the whole channel from zero takes gmin and source stepping
 iterations; from these nodesets it takes about 30 at every corner. They are taken at the slow, cold
 corner: from the typical point the slow, cold one still needs the stepping. They are only a starting point: ngspice releases
 every node after the first iterations, and each bench still guards the state it reaches. Left out:
-the mirror's inner nets, whose names follow its extracted layout, and every node that a source or a
-range pin drives, which a bench moves; the probed copy's ammeter ends at the mirror's outputs;
+the mirror's inner nets, whose names follow its extracted layout, the inner nodes of the drawn
+buffers' devices (the kit resistor's head-to-body node under an extracted X number), and every node
+that a source or a range pin drives, which a bench moves; the probed copy's ammeter ends at the mirror's outputs;
 and the probed copy's loop breaks (b_*, g_*): with a nodeset
 on a break's injection node, ngspice's HSPICE mode gave AC sweeps of the main loop that were noise
 above 1 MHz."""
@@ -21,6 +22,8 @@ TOP = ("xdut.", "xrs.")
 TOP_NETS = {"strip_f", "strip_s", "tf", "tb", "tr", "out_s", "out_r"}
 PROBED = ("xpref.", "xpbufs.", "xpbufr.", "xprs.", "xprref.", "p")
 SKIPPED = ("xdut.xmir.", "xpmir.", "xadc.", "xpadc.", "g_", "b_")
+# drawn buffers: their labelled nets only, not their devices' inner nodes
+BUFFERS = ("xdut.xbufs.", "xdut.xbufr.", "xpbufs.", "xpbufr.")
 # the probed copy's mirror outputs, each tied by a 0 V ammeter to pstrip_f or pir: nodesets on
 # both ends of one source made the operating point singular at ss_cold (records bench stab_inp)
 TIED = {"pmis", "pmir"}
@@ -52,6 +55,8 @@ def split(nodes):
     top, probed = {}, {}
     for node, volts in nodes.items():
         if node in DRIVEN or node in TIED or node.startswith(SKIPPED):
+            continue
+        if any(node.startswith(cell) and "." in node[len(cell):] for cell in BUFFERS):
             continue
         if node.startswith(TOP) or node in TOP_NETS:
             top[node] = volts

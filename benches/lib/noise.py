@@ -147,7 +147,7 @@ def buffer_resistors(cells_text):
             inside = len(words) > 1 and words[1] == BUFFER
         elif words[0] == ".ends":
             inside = False
-        elif inside and words[0][0] == "x" and "sky130_fd_pr__res_high_po" in words:
+        elif inside and words[0][0] == "x" and any(word.startswith("sky130_fd_pr__res_high_po") for word in words):
             role = BUFFER_RESISTORS.get(frozenset(words[1:3]))
             if role is None:
                 raise BenchError(f"{CELLS}: {words[0]} of {BUFFER} joins {' and '.join(words[1:3])}, no known resistor's nets")
@@ -172,7 +172,14 @@ def buffer_poly_shares(cells_text, summary_text):
     for role, instance in sorted(buffer_resistors(cells_text).items()):
         for path in BUFFER_INSTANCES:
             name = f"{path}.{role}"
-            values = [shares.get(f"onoise_total_r.{path}.{instance}.r{part}_thermal") for part in ("body", "head")]
+            # the kit's res_high_po_1p41, which an extraction gives, holds a res_high_po one level down
+            prefix = f"onoise_total_r.{path}.{instance}."
+            values = []
+            for part in ("body", "head"):
+                found = [key for key in shares if key.startswith(prefix) and key.endswith(f".r{part}_thermal")]
+                if len(found) > 1:
+                    raise BenchError(f"{DEVICES}: {len(found)} {part} shares under {path}.{instance}")
+                values.append(shares[found[0]] if found else None)
             if None in values:
                 raise BenchError(f"{DEVICES}: no noise found for {name} ({path}.{instance})")
             body, head = numbers(values, 2, name)
