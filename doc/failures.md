@@ -291,3 +291,48 @@ passed close to that guard. The buffer's coupling now has a fourth term, CURVE1 
 passes each pair of time constants exactly through both points (5.3 times the response in that
 case); the fault is caught again at all three corners (-5.4 to -4.2 % against 4 %, signoff sim of
 the patched copy) and the agreement row is unchanged.
+
+## Buffer layout: the local loops read 360 degrees off on the extraction
+With the drawn buffer, stab printed 431 deg for the pull-up loop alone, 467 for the pull-down loop
+and 426 for the joint loop at tt, each about 360 above the schematic's. In those three
+measurements the main loop is held open at INN and the local loop is broken too, so the buffer's
+forward gain from the pair's other input (inpf) to OUT is the three stages' whole open-loop gain,
+about 1e8. The layout's 0.2 fF from OUT to inpf then closed a positive loop around it: the broken
+local loop gained an unstable pole near 7 kHz, its phase rose from DC through +180 degrees, and
+180 plus the phase unwrapped from DC landed 360 off. Deleting that one capacitor from the
+extraction gave the schematic's phase back. The channel never has this loop, since its main loop
+holds X. The probed copy now holds X for AC (1 F to AGND, open at DC) while a class-AB loop is
+measured alone, which moves the schematic's figures by under 0.1 deg, and blk_buf does the same.
+The loop-gain script printed the nonsense as a pass, so it now fails a loop whose phase reaches
+-180 or +180 degrees while its gain is above 1 (tests/test_loopgain.py).
+
+## Buffer layout: DRC and LVS slips of the first cut
+Every slip below was seen by `signoff run signoff/nanrtd_buf.toml --only drc,lvs` and mended in
+the script.
+- The bias bank's and MP's n-wells ended 0.62 um apart (nwell.2a needs 1.27 um; Magic also
+  reported hvi.5). One well now bridges both.
+- MP's tap ring and the EAU mirror's came 0.2 um apart (difftap.3) with an n-well sliver between
+  (nwell.1), and once abutted their side contacts sat 0.16 um apart (ct.2, mcon.2). The mirror's
+  ring now lies on MP's and their sides abut.
+- The via2 and via3 pads at zm sat 0.165 um apart in metal 3 (met3.2, met3.6); one pad now holds
+  both.
+- The IB stub overlapped the end of the bank's gate strap by 0.02 um, a metal-1 sliver (m1.1).
+- The INP and CCX labels sat on the resistors' heads, which belong to the generated cells, so the
+  ports had no label on a shape of the top cell. Each now has a metal-1 pad of its own.
+- A 0.2 um metal-2 gap left CF's top plate and RF on a net of their own (LVS).
+- A variable used before it was set stopped the script before `gds write`. Magic still exits 0;
+  only the missing GDS showed it, and `make layout` fails on that.
+
+## Buffer layout: couplings found in the first extractions
+u1 and u2 (EAU's diodes, referred to AGND) and nb lay under CM, whose lower plate is AVDD: 2.2 and
+1.7 fF to AVDD. The EAU loads moved into the column under CC and MBN beside M6 (now 0). The pair's
+two gate lines ran side by side along the row, 14.3 fF from inpf to INN; a t1 line between them
+leaves 4.6 fF. CB's plates sat 2 um above the joint of CC's top plates, 0.7 fF from zc to IB and
+AVDD; CB moved up 3 um (0.31 and 0.09 fF). M6's AVDD bus ran beside y's: 2.75 fF from y to AVDD,
+now 1.77 fF with M6's sources taken down to its ring.
+
+## Buffer bench: the replica's cascode gate 8 % low
+The kit-device replica of the reference's bias (benches/blocks/buf_fixture.spice) first drew the
+VBC ladder as one strip 38 x 13.1 um long. One strip has one pair of contact heads where the
+reference's ladder has 38, so VBC came out 0.381 V at ss_cold against the reference's 0.335 V. The
+strip is now 542.5 um long, which makes up the 37 missing pairs of heads (0.334 V).
