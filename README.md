@@ -151,6 +151,7 @@ configuration ends SIGNOFF OPEN.
 | STRIP_F | out | force line, the strip's current |
 | STRIP_S | in | sense line from the strip's top to the strip buffer |
 | OUT_S, OUT_R | out | buffered strip and reference voltages for the ADC |
+| OGND_S, OGND_R | supply | each buffer's class-AB output stage's return, joined to AGND where AGND enters; the benches read each buffer's quiescent current here |
 
 ## Use
 

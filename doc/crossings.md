@@ -167,6 +167,12 @@ in the channel at code 8. Below code 7 with a cold strip the input falls towards
 leaves saturation (-6 mV at 0.30 V, -54 mV at 0.25 V), while the main loop keeps 74 degrees, PSRR
 66.6 dB and the kick 97 ns. No row judges that case, and we record it here without a change.
 
+Since the buffer was drawn, `blk_buf` biases it through a kit-device replica of the reference's
+bias and feeds it from a kit resistor carrying the mirror's current (`benches/blocks/buf_fixture.spice`,
+shared with the drawn buffer's own kick bench), and it reads currents at ports only, so it prints
+no device margin and takes no `ib27`. The figures in this file are from the earlier deck and have
+not been run again.
+
 ## Keeping the case in CI
 
 Both cases are now rows that CI runs, each a few seconds of simulation:

@@ -46,6 +46,7 @@ devices' gates are held to their own rails, so supply ripple from the core logic
 | STRIP_S | in | sense line from the strip's top to the strip buffer |
 | OUT_S | out | buffered strip voltage, to the ADC |
 | OUT_R | out | buffered reference voltage, to the ADC |
+| OGND_S, OGND_R | supply | return of each buffer's class-AB output stage (MN's source); join to AGND where AGND enters, since a drop here lowers the quiescent current that MN mirrors from its diode on AGND |
 
 ## Operating conditions
 
