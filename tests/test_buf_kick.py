@@ -1,9 +1,8 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from post_runs import post
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "blocks" / "buf_kick.py"
@@ -29,14 +28,8 @@ def write_kick(folder, tau_s, tau_r):
 
 def run(folder, log):
     (folder / "run.log").write_text(log)
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=60,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
-    values = {}
-    for line in done.stdout.split("\n"):
-        if " = " in line and not line.startswith("*"):
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return done.returncode, values
+    code, values, _ = post(SCRIPT, folder)
+    return code, values
 
 
 @pytest.mark.parametrize("tau_s, tau_r", [(40e-9, 25e-9), (25e-9, 40e-9)])

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 from noise_runs import CASES, GRID, trapezoid, write_run, write_spectrum
+from post_runs import post
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "lib" / "noise.py"
@@ -21,14 +22,7 @@ KT4 = 4 * 1.380649e-23 * 300.15
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=60,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
-    values = {}
-    for line in done.stdout.split("\n"):
-        if " = " in line and not line.startswith("*"):
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return done.returncode, values, done.stdout + done.stderr
+    return post(SCRIPT, folder)
 
 
 def voltage():
