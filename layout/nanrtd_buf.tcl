@@ -367,16 +367,16 @@ set X_IB 102.6
 set X_AG 106.4
 
 # BIAS BANK
-# 32 fingers W 2.5 L 2 on IB's gate strap: MTD 12, MTU 10, MT1 6, MB 4 (diode).
-# Even stripes on AVDD; each odd one is the drain of the fingers beside it.
-set BANK [concat [lrepeat 12 MTD] [lrepeat 10 MTU] [lrepeat 6 MT1] [lrepeat 4 MB]]
+# 20 fingers W 2.5 L 2 on IB's gate strap: MTU 10, MT1 6, MB 4 (diode); MTD, the fifth mirror,
+# stands above CB. Even stripes on AVDD; each odd one is the drain of the fingers beside it.
+set BANK [concat [lrepeat 10 MTU] [lrepeat 6 MT1] [lrepeat 4 MB]]
 shared_drains bank $BANK
 set XB0 6.5
 set YB 52.65
 set PBP [pitch PB]
 set NB [llength $BANK]
 set Y_BAV 50.6
-set BUSB [dict create MT1 49.8 MTU 49.0 MTD 48.2]
+set BUSB [dict create MT1 49.8 MTU 49.0]
 set cnt {}
 for {set i 0} {$i < $NB} {incr i} {
     set dev [lindex $BANK $i]
@@ -400,19 +400,19 @@ foreach {name side} {MXB_L -1 MXB_R 1} {
     dummy PB $name $x $YB 0
     sd [expr {$x - [half PB]}] [expr {$YB - 1.25}] $Y_BAV
 }
-set BR [list 1.36 46.2 84.92 57.1]
+set BR [list 1.36 46.2 56.1 57.1]
 ring n {*}$BR
 hbus $Y_BAV [lindex $BR 0] [lindex $BR 2]
 via1 1.66 $Y_BAV
-via1 84.62 $Y_BAV
+via1 55.8 $Y_BAV
+# the well runs on to MP's, under the lines to the channel
+rect nwell 56.0 46.02 86.2 57.28
 # t1 down the left edge to the pair's bus
-hbus 49.8 0.68 [stripe_x PB $XB0 27]
+hbus 49.8 0.68 [stripe_x PB $XB0 15]
 rect m2 0.68 $Y_T1 1.12 49.8
-hbus 49.0 [stripe_x PB $XB0 13] 131.45
-hbus 48.2 [stripe_x PB $XB0 1] 135.15
+hbus 49.0 [stripe_x PB $XB0 1] 131.45
 label_at t1 m2 30.0 49.8
 label_at tu m2 90.0 49.0
-label_at td m2 90.0 48.2
 # CM's bottom plate onto the ring, beside its contact on the left edge
 via2 1.1 56.5
 via1 1.66 56.5
@@ -427,7 +427,7 @@ rect m1 40.03 [expr {$YKP - 0.21}] 40.26 55.9
 via1 40.145 55.9
 hbus 55.9 40.145 87.1
 # IB from the channel onto the strap
-set x [expr {$XB0 + 30 * $PBP}]
+set x [expr {$XB0 + 18 * $PBP}]
 hbus 55.1 $x $X_IB
 via1 $x 55.1
 vstrap $x $gyb 55.1
@@ -459,9 +459,9 @@ vstrap $X_GP [expr {$YO + 5.205}] 101.5
 set MPR [list 86.17 52.6 99.55 65.4]
 ring n {*}$MPR {1 0 1 0}
 via1 86.47 57.5
-via1 84.62 56.8
-# one well with the bank's
-rect nwell 84.9 52.42 86.2 57.28
+# MP's AVDD bus on to the bank's ring
+rect m2 55.64 [expr {$YO - 2.5}] 84.3 [expr {$YO - 0.5}]
+via1 55.8 56.8
 # gn: MN's straps and bar
 rect m1 [expr {$XMN - 5.0}] [expr {$YO + 4.16}] [expr {$XMN + 5.4}] [expr {$YO + 4.39}]
 rect m1 [expr {$XMN - 4.6}] [expr {$YO - 4.39}] [expr {$XMN + 5.4}] [expr {$YO - 4.16}]
@@ -555,8 +555,6 @@ hbus $Y_DD [stripe_x NDN $XD0 3] [stripe_x PD $XE0 2]
 hbus 63.2 $XE0 141.22
 hbus 64.0 [expr {$XE0 + $PDD}] 140.3
 label_at FBD m2 140.1 64.0
-vstrap 135.0 48.2 [expr {[lindex $MDR 1] + 0.3}]
-via1 135.0 48.2
 
 # EAU PAIR
 # four W 10 L 1 fingers: A = MU1 (y, u1), B = MU2 (FBU, u2). Gates face down to their lines,
@@ -728,8 +726,8 @@ ring p {*}$RN {0 0 1 1}
 
 # M6 AND MBN
 # MBN's finger (drain nb) and M6's four (drains y), W 2.5 L 2 mirrors of MB in their own AVDD
-# well, fed from CB's bottom plate. Sources go down to the ring's li and y leaves at the well's
-# right end: y crosses the AVDD well no further than it must.
+# well, fed from CB's bottom plate. Sources go down to the ring's li; y's drains drop through it
+# to a bus in the keepers' ring, off the AVDD well (0.8 fF less from y to AVDD than a bus inside).
 set ROW6 {MBN M6 M6 M6 M6}
 set X60 115.14
 set Y6 97.85
@@ -742,7 +740,7 @@ for {set i 0} {$i < 5} {incr i} {
 set gy6 [gate_y PB $Y6 0]
 strap PB $X60 0 4 $gy6
 set M6R [list 110.0 93.7 129.44 101.4]
-set Y_6Y 95.6
+set Y_6Y 91.2
 set y6d [expr {$Y6 - 1.25}]
 set ysrc [expr {[lindex $M6R 1] + 0.3}]
 foreach k {1 3 5} {
@@ -779,14 +777,16 @@ via1 129.14 97.0
 rect m2 140.78 $Y_Y5 141.22 $Y_6Y
 hbus $Y_Y5 114.5 141.22
 label_at y m2 141.0 30.0
-# CY's top plate up into the gap between the bands; y runs low in the gap, along the AGND
-# plates' edge, away from CM's AVDD plate
+# CY's top plate up into the gap between the bands; y runs low in the gap, under an m3 strip of
+# the AGND plates that hides it from CM's plates: each fF from y to AVDD or zm costs 0.2 dB of
+# PSRR at 10 MHz
 rect m4 59.5 39.9 60.5 42.15
 rect m3 59.75 41.6 61.0 42.2
 via3 60.0 41.9
 via2 60.65 41.9
 rect m2 60.465 40.85 60.835 41.9
 hbus 41.05 60.465 141.22
+rect m3 61.4 40.2 141.5 41.75
 
 # OUT BETWEEN CO AND CC
 # CO's top plate up the gap to a via on a tab of CC's bottom plate
@@ -808,8 +808,13 @@ foreach {y x} {57.0 110.2 75.0 113.77 87.0 110.3} {
 label_at AGND m1 3.3 30.0
 
 # IB LANE
-# from CB's top plate in the channel down to M6's and the bank's straps
+# from CB's top plate in the channel down to M6's and the bank's straps, over an n-well that joins
+# MP's and M6's: over bare substrate the lane had 4.6 fF to AGND, which IB must not see. The well
+# keeps 0.7 um from RM.
 vstrap $X_IB 55.1 122.0
+rect nwell 99.5 52.42 103.4 123.0
+rect nwell 99.5 52.42 105.6 100.0
+rect nwell 103.4 99.0 109.9 100.55
 via1 $X_IB 100.3
 rect m4 104.35 121.75 108.4 122.25
 via3 104.6 122.0
@@ -818,6 +823,54 @@ via2 105.2 122.0
 hbus 122.0 $X_IB 105.2
 via1 $X_IB 122.0
 label_at IB m2 103.5 122.0
+
+# EAD TAIL
+# MTD, 12 fingers W 2.5 L 2 (mirrors of MB), above CB under no plate: under CM's AVDD plate its
+# drains and bus gave td 11 fF to AVDD, and every fF of it cost 0.04 dB of PSRR at 10 MHz. Gate
+# strap below, fed from the IB lane; sources straight up into the ring, which sits on CB's bottom
+# plate: no AVDD bus runs beside td's. td goes down the column's right edge to the EAD pair's ring.
+set XT0 111.5
+set YT 139.0
+set NT 12
+for {set i 0} {$i < $NT} {incr i} {
+    finger PB MTD_[expr {$i + 1}] [expr {$XT0 + $i * $PBP}] $YT 1
+}
+set gyt [gate_y PB $YT 1]
+strap PB $XT0 0 [expr {$NT - 1}] $gyt
+set Y_TDT 141.5
+set TR [list 106.35 135.7 141.85 143.4]
+set ytop [expr {[lindex $TR 3] - 0.3}]
+for {set k 0} {$k <= $NT} {incr k} {
+    set x [stripe_x PB $XT0 $k]
+    if {$k % 2} {
+        sd $x [expr {$YT + 1.25}] $Y_TDT
+    } else {
+        rect m1 [expr {$x - 0.115}] [expr {$YT + 1.25}] [expr {$x + 0.115}] $ytop
+    }
+}
+foreach {name side} {MXT_L -1 MXT_R 1} {
+    set x [dummy_x PB $XT0 $NT $side]
+    dummy PB $name $x $YT 1
+    set xs [expr {$x - [half PB]}]
+    rect m1 [expr {$xs - 0.115}] [expr {$YT + 1.25}] [expr {$xs + 0.115}] $ytop
+}
+ring n {*}$TR
+rect m3 120.0 132.6 121.0 136.2
+via2 120.5 136.0
+via1 120.5 136.0
+# IB: the lane on up, over the channel's well, which joins this one
+vstrap $X_IB 122.0 $gyt
+via1 $X_IB $gyt
+hbus $gyt $X_IB $XT0
+via1 $XT0 $gyt
+rect nwell 99.5 122.0 103.4 137.9
+rect nwell 103.4 136.5 106.6 137.9
+# td
+hbus $Y_TDT [stripe_x PB $XT0 1] 142.6
+via1 142.6 $Y_TDT
+vstrap 142.6 59.85 $Y_TDT
+rect m1 [expr {[lindex $MDR 2] - 0.3}] 59.85 142.75 60.15
+label_at td m2 130.0 $Y_TDT
 
 # RM
 # in the channel, clear of every plate; gp below, CM's top plate (zm) above
