@@ -280,14 +280,15 @@ label_at xd m2 50.0 $Y_XDP
 
 # FIRST-STAGE LOAD
 # four W 15 L 15 fingers: A = M4 (drain X), B = M3 (diode, drain xd). Gate strap (xd) below,
-# sources and drains up to the buses; isolated dummies on AGND; M5 at the ring's right end.
+# drains up to X's bus, sources straight on into the ring's top, so that no AGND bus runs beside
+# X's; isolated dummies on AGND; M5 at the ring's right end.
 set LOAD {A B B A}
 centroid load $LOAD {A B}
 set XL0 27.64
 set YL 27.0
 set PL [pitch NLD]
-set Y_AG [expr {$YL + 8.25}]
-set Y_XL [expr {$YL + 9.05}]
+set Y_XL [expr {$YL + 8.25}]
+set Y_LT [expr {$YL + 9.95}]
 set cnt {A 0 B 0}
 for {set i 0} {$i < 4} {incr i} {
     set t [lindex $LOAD $i]
@@ -298,14 +299,20 @@ for {set i 0} {$i < 4} {incr i} {
 set gy [gate_y NLD $YL 1]
 strap NLD $XL0 0 3 $gy
 foreach k {0 1 3 4} {
-    sd [stripe_x NLD $XL0 $k] [expr {$YL + 7.5}] [expr {$k % 2 ? $Y_AG : $Y_XL}]
+    set x [stripe_x NLD $XL0 $k]
+    if {$k % 2} {
+        rect m1 [expr {$x - 0.115}] [expr {$YL + 7.5}] [expr {$x + 0.115}] $Y_LT
+    } else {
+        sd $x [expr {$YL + 7.5}] $Y_XL
+    }
 }
 set x [stripe_x NLD $XL0 2]
 rect m1 [expr {$x - 0.115}] [expr {$gy - 0.115}] [expr {$x + 0.115}] [expr {$YL - 7.5}]
 foreach {name side} {MXL_L -1 MXL_R 1} {
     set x [dummy_x NLD $XL0 4 $side]
     dummy NLD $name $x $YL 1
-    sd [expr {$x + [half NLD]}] [expr {$YL + 7.5}] $Y_AG
+    set x [expr {$x + [half NLD]}]
+    rect m1 [expr {$x - 0.115}] [expr {$YL + 7.5}] [expr {$x + 0.115}] $Y_LT
 }
 # M5: gate up to X, source down to the ring, drain out to y
 set X5 102.0
@@ -323,8 +330,6 @@ rect m1 [expr {$x - 0.115}] $Y_Y5 [expr {$x + 0.115}] [expr {$Y5 - 4.0}]
 via1 $x $Y_Y5
 hbus $Y_Y5 $x 114.5
 ring p {*}$LR1 {0 1 1 1}
-hbus $Y_AG [lindex $LR1 0] [expr {[dummy_x NLD $XL0 4 1] + 8.0}]
-via1 3.3 $Y_AG
 # jumpers down to the pair's buses, each along a pair drain stripe of its own net
 set kxd 6
 set kx 16
@@ -739,7 +744,7 @@ for {set i 0} {$i < 5} {incr i} {
 }
 set gy6 [gate_y PB $Y6 0]
 strap PB $X60 0 4 $gy6
-set M6R [list 110.0 93.7 129.44 101.4]
+set M6R [list 110.0 95.3 129.44 101.4]
 set Y_6Y 91.2
 set y6d [expr {$Y6 - 1.25}]
 set ysrc [expr {[lindex $M6R 1] + 0.3}]
@@ -778,8 +783,9 @@ rect m2 140.78 $Y_Y5 141.22 $Y_6Y
 hbus $Y_Y5 114.5 141.22
 label_at y m2 141.0 30.0
 # CY's top plate up into the gap between the bands; y runs low in the gap, under an m3 strip of
-# the AGND plates that hides it from CM's plates: each fF from y to AVDD or zm costs 0.2 dB of
-# PSRR at 10 MHz
+# the AGND plates, and an AGND m4 strip stands between CY's top plate and CM's: each fF from y to
+# AVDD or zm costs 0.2 dB of PSRR at 10 MHz. The m4 strip keeps 2 um from CM's top plate (zm),
+# which must not see AGND either.
 rect m4 59.5 39.9 60.5 42.15
 rect m3 59.75 41.6 61.0 42.2
 via3 60.0 41.9
@@ -787,6 +793,9 @@ via2 60.65 41.9
 rect m2 60.465 40.85 60.835 41.9
 hbus 41.05 60.465 141.22
 rect m3 61.4 40.2 141.5 41.75
+rect m3 61.4 41.75 72.0 43.6
+rect m4 44.0 42.45 72.0 43.6
+foreach x {62.5 66.5 71.0} {via3 $x 43.1}
 
 # OUT BETWEEN CO AND CC
 # CO's top plate up the gap to a via on a tab of CC's bottom plate
@@ -863,8 +872,9 @@ vstrap $X_IB 122.0 $gyt
 via1 $X_IB $gyt
 hbus $gyt $X_IB $XT0
 via1 $XT0 $gyt
-rect nwell 99.5 122.0 103.4 137.9
-rect nwell 103.4 136.5 106.6 137.9
+rect nwell 99.5 118.0 107.0 143.58
+# and under CB, whose top plate is IB
+rect nwell 106.6 111.0 130.0 135.6
 # td
 hbus $Y_TDT [stripe_x PB $XT0 1] 142.6
 via1 142.6 $Y_TDT
