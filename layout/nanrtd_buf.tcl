@@ -223,7 +223,8 @@ proc shared_drains {name map} {
 
 # INPUT PAIR
 # 20 fingers W 10 L 6 in one row: A = M1 (inpf, X), B = M2 (INN, xd). Gates face down to their
-# lines, split by a t1 shield; drains and sources rise to the buses. Well and ring on t1.
+# lines, split by a t1 shield; drains and sources rise to the buses, X's and xd's split by a
+# second t1 bus (X to xd cost 0.1 dB of PSRR at 10 MHz). Well and ring on t1.
 set PAIR {A B B A A B B A A B B A A B B A A B B A}
 centroid pair $PAIR {A B}
 shared_drains pair [lrange $PAIR 1 end-1]
@@ -232,7 +233,8 @@ set YP 9.0
 set PP [pitch PIN]
 set Y_T1 [expr {$YP + 5.75}]
 set Y_XP [expr {$YP + 6.55}]
-set Y_XDP [expr {$YP + 7.35}]
+set Y_T1B [expr {$YP + 7.35}]
+set Y_XDP [expr {$YP + 8.15}]
 set Y_INPF [expr {$YP - 6.15}]
 set Y_SH [expr {$YP - 6.95}]
 set Y_INN [expr {$YP - 7.75}]
@@ -250,13 +252,15 @@ for {set i 0} {$i < 20} {incr i} {
 for {set k 0} {$k <= 20} {incr k} {
     set x [stripe_x PIN $XP0 $k]
     if {$k % 2} {
-        sd $x [expr {$YP + 5.0}] $Y_T1
+        sd $x [expr {$YP + 5.0}] $Y_T1B
+        via1 $x $Y_T1
     } else {
         set t [lindex $PAIR [expr {min($k, 19)}]]
         sd $x [expr {$YP + 5.0}] [expr {$t eq "A" ? $Y_XP : $Y_XDP}]
     }
 }
 hbus $Y_XP [stripe_x PIN $XP0 0] [stripe_x PIN $XP0 20]
+hbus $Y_T1B [stripe_x PIN $XP0 1] [stripe_x PIN $XP0 19]
 hbus $Y_XDP [stripe_x PIN $XP0 2] [stripe_x PIN $XP0 18]
 hbus $Y_INPF -2.0 [expr {$XP0 + 19 * $PP}]
 hbus $Y_INN -2.0 [expr {$XP0 + 18 * $PP}]
