@@ -218,8 +218,8 @@ proc shared_drains {name map} {
 # FLOORPLAN
 # band B, bottom: the input pair, the first stage's load and M5 under CF, CY and CO, whose bottom
 # plates are AGND. Band T: CM (bottom plate AVDD) over the bias bank, MP and the EAU mirror; right
-# of a channel, CC (bottom plate OUT) over MN and the error amplifiers, CB (AVDD) above it.
-# RZ stands right of CC, RF left of CF, RM in the channel.
+# of a channel, CC (bottom plate OUT) over MN and the error amplifiers, CB (AVDD) above it and
+# EAD's tail MTD above CB, under no plate. RZ stands right of CC, RF left of CF, RM in the channel.
 
 # INPUT PAIR
 # 20 fingers W 10 L 6 in one row: A = M1 (inpf, X), B = M2 (INN, xd). Gates face down to their
@@ -735,8 +735,9 @@ ring p {*}$RN {0 0 1 1}
 
 # M6 AND MBN
 # MBN's finger (drain nb) and M6's four (drains y), W 2.5 L 2 mirrors of MB in their own AVDD
-# well, fed from CB's bottom plate. Sources go down to the ring's li; y's drains drop through it
-# to a bus in the keepers' ring, off the AVDD well (0.8 fF less from y to AVDD than a bus inside).
+# well, fed from CB's bottom plate. Sources go down to the ring's li, which sits close to the
+# fingers; y's drains drop through it to a bus in the keepers' ring, off the AVDD well: y has
+# 0.7 fF less to AVDD than with its bus inside the well.
 set ROW6 {MBN M6 M6 M6 M6}
 set X60 115.14
 set Y6 97.85
@@ -840,8 +841,9 @@ label_at IB m2 103.5 122.0
 # EAD TAIL
 # MTD, 12 fingers W 2.5 L 2 (mirrors of MB), above CB under no plate: under CM's AVDD plate its
 # drains and bus gave td 11 fF to AVDD, and every fF of it cost 0.04 dB of PSRR at 10 MHz. Gate
-# strap below, fed from the IB lane; sources straight up into the ring, which sits on CB's bottom
-# plate: no AVDD bus runs beside td's. td goes down the column's right edge to the EAD pair's ring.
+# strap below, fed from the IB lane; sources straight up into the ring, which is joined to CB's
+# bottom plate: no AVDD bus runs beside td's. td goes down the column's right edge to the EAD
+# pair's ring.
 set XT0 111.5
 set YT 139.0
 set NT 12

@@ -291,3 +291,28 @@ passed close to that guard. The buffer's coupling now has a fourth term, CURVE1 
 passes each pair of time constants exactly through both points (5.3 times the response in that
 case); the fault is caught again at all three corners (-5.4 to -4.2 % against 4 %, signoff sim of
 the patched copy) and the agreement row is unchanged.
+
+## Buffer layout: wiring capacitance cost 1.6 dB of PSRR at 10 MHz
+With the drawn buffer's extraction, PSRR at 10 MHz read 29.40 dB (OUT_R) and 29.79 dB (OUT_S) at
+ff_hot against the row's 30 dB; the schematic buffer gave 31.0 dB. Each wiring capacitance was
+priced by taking it out of a copy of the extracted deck (psrr, ff_hot): from y to AVDD or IB
+0.2 dB per fF, from td (EAD's tail and its pair's well) to AVDD 0.04, from IB to AGND 0.03, from X
+to AGND or xd 0.008; td to AGND, and OUT or gp to AVDD, helped. MTD's drains and td's 130 um bus
+ran under CM's AVDD plate (td to AVDD 16.7 fF), y's bus from M6 crossed M6's AVDD well (y to AVDD
+1.77 fF, to IB 0.92), CY's top plate faced CM's (y to zm 0.46 fF), the IB lane lay on bare
+substrate (IB to AGND 8.0 fF) and the pair's X and xd buses ran side by side (10.9 fF). MTD now
+stands above CB under no plate, its sources straight into its ring (td to AVDD 4.5 fF); M6's
+drains drop out of its well, whose ring now sits close to the fingers (y to AVDD 1.03 fF); an
+AGND m3 strip covers y in the gap and an AGND m4 strip stands between CY's and CM's top plates;
+AVDD wells lie under the IB lane, CB and the channel's top (IB to AGND 3.9 fF); a second t1 bus
+splits X's and xd's (5.0 fF) and the load's sources go straight into its ring, with no AGND bus
+beside X's. PSRR at 10 MHz is 30.53 and 31.00 dB at ff_hot (psrr, signoff sim). The least PSRR,
+near 50 MHz, fell from 25.9 to 24.8 dB at ff_hot (row psrr_floor, at least 20 dB): td's coupling
+to AVDD had held it up there, and tu's, up from 10.7 to 17.9 fF with MTU at the bank's left end,
+pulls it down. Two tries were dropped: td's bus moved next to the bank's drains cut td to AVDD by
+0.5 fF but added 0.8 fF to IB, and an AVDD well under all of CM left zm's 7.4 fF to AGND as it was.
+
+## Buffer layout: the gap's AGND strip as wide metal
+The first m3 strip over y in the gap failed met3.3d (Magic) and m3.3cd (KLayout): joined to CY's
+and CO's bottom plates it is m3 wider than 3 um, which needs 0.4 um to other m3, and it stood
+0.3 um from y's contact island. It now starts 0.4 um from the island.
