@@ -6,8 +6,8 @@ RUNS (build/datasheet) holds signoff sim's output folders:
     nominal/spec/BENCH/CORNER            ratio, curves and kick at each locked corner, nominal
     noise/spec/noise/CORNER              noise at each locked corner, nominal, with noise/spec/values.csv
     stab/spec/stab/tt                    stab at tt
-Everything is transistor-level: the cells from their schematics, the mirror from its extracted
-layout (capacitance only). Each run's operating-point guards must be silent and whole."""
+Everything is transistor-level: the reference and the resistors from their schematics, the mirror
+and the buffers from their extracted layouts (capacitance only). Each run's operating-point guards must be silent and whole."""
 
 import cmath
 import csv
@@ -601,8 +601,9 @@ def where(folder):
 
 
 def text_record(ratio, curves, noises, sensitivity, kicks, loop, stab_folder, state):
-    lines = [f"# make datasheet (benches/records/datasheet.py), at {state}: transistor level, cells from their",
-             "# schematics, the mirror from its extracted layout (capacitance only). Runs under build/datasheet/.",
+    lines = [f"# make datasheet (benches/records/datasheet.py), at {state}: transistor level, the reference and the",
+             "# resistors from their schematics, the mirror and the buffers from their extracted layouts (capacitance",
+             "# only). Runs under build/datasheet/.",
              "",
              "ratio_error.png: ratio error against strip temperature, code 8, without the ripple term",
              f"  {where(ratio['nominal'][0])}: err_pct {ratio['nominal'][2]['err_pct']:.4f} %, "
@@ -663,7 +664,8 @@ def text_record(ratio, curves, noises, sensitivity, kicks, loop, stab_folder, st
     name, _, _, pm, crossing = loop
     lines += ["", "loop.png: main loop gain and phase, least margin over the codes, outputs and switch states",
               f"  {where(stab_folder)}: {name} ({loop_tag(name)}): {pm:.2f} deg at {crossing / 1e6:.4g} MHz",
-              "", "mirror_layout.png: make layout-plot, from build/layout/nanrtd_mirror.gds"]
+              "", "mirror_layout.png, buf_layout.png: make layout-plot, from build/layout/nanrtd_mirror.gds and",
+              "  build/layout/nanrtd_buf.gds"]
     return "\n".join(lines) + "\n"
 
 
