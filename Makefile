@@ -81,9 +81,9 @@ unit:
 MODEL_SOURCES := model/nanrtd_section.sv model/nanrtd_rsense.sv model/nanrtd_ref.sv model/nanrtd_mirror.sv model/nanrtd_buf.sv model/nanrtd.sv
 .PHONY: model-params model-test sweep
 model-params: netlist layout
-	signoff sim signoff/nanrtd.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model
+	signoff sim signoff/nanrtd.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model-params
 	for corner in tt ss_cold ff_hot; do \
-	  cp build/model/spec/model/$$corner/nanrtd_params.sv model/params/nanrtd_params_$$corner.sv; \
+	  cp build/model-params/spec/model/$$corner/nanrtd_params.sv model/params/nanrtd_params_$$corner.sv; \
 	done
 
 # the self-checking bench at typical (the unit tests run it too)

@@ -97,10 +97,10 @@ taken up with the first transistor-level build. Every figure here is from the sc
        reference core's own current, I_Q, the outputs following their inputs, the output window;
        where the sources are static, a DC-state check (5 us of transient from the operating point
        must not move the strip current by 0.2 %).
-     - Planted fault ``failed_op`` forces every operating point of the ratio bench through a
-       300 ns transient; ``signoff run`` requires that ``ratio_error`` then fails. It does (``signoff run`` of 25 December 2026): under
-       the fault every guard trips in every operating point, and ratio_error reads 1021 to 19030 %
-       over the 90 samples, against 0.89 % at worst without it.
+     - Planted fault ``failed_op`` forces every operating point of the range bench through a
+       300 ns transient (the ratio bench's 90 runs until the buffer was drawn, now its 3);
+       ``signoff run`` requires that ``range_low`` then fails. It does (clean-clone CI run of
+       da29a6d): every guard trips and range_low reads -999.2 to -999.3 V at the three corners.
    * - R8
      - The longest run is the channel transient, not stab.
      - minor
@@ -124,7 +124,7 @@ taken up with the first transistor-level build. Every figure here is from the sc
        the main loop, and turns the class-AB follower into an open amplifier in the Miller loop.
      - serious
      - Only the enclosing loops are opened: main with Cc, FBU and FBD closed; Miller with INN open;
-       the class-AB loops with INN and Cc open.
+       the class-AB loops with INN and Cc open, and X held since the buffer was drawn (L1 below).
      - Bench ``stab`` as built; the two-loop test shows the inner loop read with the outer loop
        closed at -120 dB instead of 19 dB (doc/failures.md).
 
@@ -424,3 +424,78 @@ results.
      - minor
      - The noise paragraph rewritten from the noise bench's breakdown.
      - ``doc/datasheet.md``, Noise, from ``make datasheet``'s noise runs.
+
+Release 2: the buffer drawn
+---------------------------
+
+Finding W6 was taken up before the buffer's layout key landed, and the drawn buffer brought
+findings of its own, entered here as L1 to L4. Unless a line says otherwise a figure is from the
+clean-clone CI run of commit da29a6d (``signoff run``, buffers and mirror extracted, capacitance
+only), as in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 42
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it, and its result
+   * - W6
+     - The landing that gives nanrtd_buf its layout key: ``guard.ctl``, ``probe_guard.ctl`` and
+       ``blocks/buf.spice`` read the buffers' currents as ``@m...xmn...[id]``; the extraction
+       renumbers devices and ngspice stops, so 22 locked rows fail at every corner.
+     - serious
+     - MN's source is a port of its own (OGND), brought out of the top as OGND_S and OGND_R and
+       joined to AGND by a 0 V ammeter in the harness, the probed copy and the buffer's benches;
+       every guard and figure reads the class-AB current there. ``blk_buf`` reads nothing by
+       device name and no longer prints the keepers' currents or each device's margin (the
+       channel's margins bench judges every device in place). The noise bench finds each buffer's
+       poly resistors by the nets at their ends (zc and CCX, zm and gp, inpf and INP), all
+       labelled in the layout. Nodesets taken again with the extraction in, on its labelled nets
+       only.
+     - Every channel bench runs on the extracted buffer. The ratio bench at tt read I_Q of 71.374
+       to 71.829 uA through the ammeters on the extraction, against 71.367 to 71.822 uA on the
+       schematic, and the guards passed in every run of the CI run; ``quiescent_current``
+       reads 39.6 to 119.1 uA over 30 seeds at three corners. ``tests/test_noise.py`` finds the resistors under extracted names and one level
+       down (the kit's res_high_po_1p41), and fails a missing, doubled, misplaced or noiseless one;
+       ``tests/test_nodesets.py`` keeps a drawn buffer's nets and drops its devices' inner nodes.
+   * - L1
+     - With the buffer drawn, stab's class-AB loops alone read 426 to 467 deg at tt: INN and the
+       local loop both open leave the whole amplifier's forward gain, about 1e8, from inpf to OUT,
+       and the layout's 0.2 fF from OUT to inpf closes a loop around it that the channel never has.
+     - serious
+     - X held for AC (1 F to AGND, open at DC) while a class-AB loop is measured alone; the
+       loop-gain script fails a loop whose phase reaches -180 or +180 deg above unity gain.
+     - Bench ``stab`` on the extraction: pm_local_up 68.1 deg, pm_local_down 106.2, pm_local_both 63.8 at worst (ff_hot, ss_cold, ff_hot), pm_local_miller 59.7 (tt), pm_main 64.7 (ff_hot). The schematic's figures moved by under 0.1 deg
+       with X held. ``tests/test_loopgain.py``: phase through +180 and through -180 above unity
+       gain both fail, a bump short of 180 keeps its margin.
+   * - L2
+     - The drawn buffer's wiring capacitance took PSRR at 10 MHz to 29.4 dB (ff_hot, OUT_R),
+       under the project's 30 dB row.
+     - serious
+     - Each coupling priced by deleting it from a copy of the extracted deck; EAD's tail moved
+       out from under CM's AVDD plate, y kept off AVDD and IB, IB's lane over AVDD wells, X's and
+       xd's buses split by t1 (``doc/failures.md``).
+     - Bench ``psrr`` on the extraction: 30.5 dB at 10 MHz at worst (ff_hot, OUT_R; 31.0 dB on OUT_S), from 29.4 dB before the rework and 31.0 dB with the buffers' schematics; the least over 10 kHz to 1 GHz fell to 24.8 dB (ff_hot, near 50 MHz) from 27.4 dB, against psrr_floor's 20 dB.
+   * - L3
+     - Layout checks of the drawn buffer.
+     - serious
+     - ``signoff/nanrtd_buf.toml`` (kind analog) lists the buffer alone; its kick bench holds two
+       buffers wired as the top, biased through a kit-device copy of the reference's core and
+       sinks, fed from kit res_high_po strips carrying the mirror's current from kit units, and
+       loaded by the ADC fixture's kit devices. The layout fault ties the input pair's n-well
+       to AVDD.
+     - ``signoff run signoff/nanrtd_buf.toml``: SIGNOFF PASS. Zero markers in KLayout's deck and in Magic's full rules, LVS match (155 extracted devices, 20 of them shorted dummies), 21,943 um2, 3.07 pF of wiring. buf_kick 249.2 ns at worst (ss_cold; 119.5 at ff_hot), against 400 ns. Under the layout fault LVS fails: AVDD carries two extra PMOS bodies and t1, tu and td go unmatched. The bias copy's IB is within 0.25 % of the reference's IBS in the channel at each corner.
+   * - L4
+     - The extraction counts metal 4 over metal 3 inside each MIM (about 0.085 fF/um2, 852 fF on
+       CM and 159 fF on CC) on top of the kit's MIM model, about 4 % more than drawn.
+     - minor
+     - None in the design: every row is judged with it, which errs towards more compensation
+       and load than the silicon will have.
+     - Read in the extracted netlist; not mended, and not a cause of any unmet figure.
+
+The drawn buffer moved two figures that no row bounds the wrong way: the kick at ss_cold
+from 237 to 251 ns (OUT_S), so it now exceeds the 250 ns that the release-2 plan set itself by 1 ns while the row allows 400 ns, and the wiring's cost to the least PSRR over the band, 27.4 to 24.8 dB. The datasheet
+gives both.

@@ -35,56 +35,68 @@ The datasheet is `doc/datasheet.md`; the real-number model is described in `doc/
 
 ## Results
 
-The mirror array is drawn (`layout/nanrtd_mirror.tcl`, 53.8 x 266.0 um) and simulated from its
-extracted layout, capacitance only, in every bench that holds it; the reference, the buffers, the
-resistors and the top are simulated from their schematics and the hand-written top, with
-estimated wire loads on the nets between blocks. Every row of the channel's configuration holds
-the extracted mirror, although signoff's status column says "on the schematic" for a
-configuration of kind models.
+The mirror array and the buffer are drawn (`layout/nanrtd_mirror.tcl`, 53.8 x 266.0 um, and
+`layout/nanrtd_buf.tcl`, 150.2 x 146.1 um, one cell for both buffers) and simulated from their
+extracted layouts, capacitance only, in every bench that holds them; the reference, the resistors
+and the top are simulated from their schematics and the hand-written top, with estimated wire
+loads on the nets between blocks. Every row of the channel's configuration holds the extracted
+mirror and buffers, although signoff's status column says "on the schematic" for a configuration
+of kind models.
 
-The tables are the `spec/table.md` files that `.ci/run` wrote on a clean clone of commit 86add38
-on 26 December 2026, copied as written. The mirror's and the crossing's configurations gave
-SIGNOFF PASS. The channel's configuration ended SIGNOFF OPEN: every locked row and the project's
-rows psrr_floor and psrr_10mhz were met at every corner, and the project's row reading_noise was
-missed, 0.144 % at ff_hot against 0.05 %; it stands in `signoff/pending` after four recorded
-attempts (`doc/failures.md`, "Reading noise"). The channel's three planted faults were caught (a
-reversed range bus, a failed operating point, and an emitter of the reference's Q2 array left
-open, which moves the model's strip current past the project's strip_current_law row). The model
-rows come from the real-number model with parameters from block simulations at the same corner
-(`doc/model.md`).
+The tables are the `spec/table.md` files that `.ci/run` wrote on a clean clone of commit da29a6d
+on 26 December 2026, copied as written. The mirror's, the buffer's and the crossing's
+configurations gave SIGNOFF PASS. The channel's configuration ended SIGNOFF OPEN: every locked row
+and the project's rows psrr_floor and psrr_10mhz were met at every corner, and the project's row
+reading_noise was missed, 0.140 % at ff_hot against 0.05 %; it stands in `signoff/pending` after
+four recorded attempts (`doc/failures.md`, "Reading noise"). The channel's three planted faults
+were caught (a reversed range bus, a failed operating point, and an emitter of the reference's Q2
+array left open, which moves the model's strip current past the project's strip_current_law row).
+The model rows come from the real-number model with parameters from block simulations at the same
+corner (`doc/model.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ratio error before trim, nominal code 8, strip 0 to 110 C, 25 mV of 100 kHz ripple on AVDD, worst of 30 mismatch seeds | at most 1.5 | 0.90861 | % | ss_cold sample 29 | 0.0411 | 0.90861 | met on the schematic |
-| ratio error after a one-point gain correction at a strip of 27 C | at most 0.5 | 0.077369 | % | ss_cold sample 19 | 0.02278 | 0.077369 | met on the schematic (stretch) |
-| PSRR from AVDD to OUT_S at 100 kHz, ADC load connected | at least 40 | 48.78 | dB | ss_cold | 48.78 | 53.873 | met on the schematic |
-| PSRR from AVDD to OUT_R at 100 kHz, ADC load connected | at least 40 | 48.998 | dB | ss_cold | 48.998 | 54.185 | met on the schematic |
-| PSRR from AVDD to OUT_S at 1 MHz | at least 30 | 44.543 | dB | tt | 44.543 | 45.046 | met on the schematic (stretch) |
-| PSRR from AVDD to OUT_R at 1 MHz | at least 30 | 46.577 | dB | tt | 46.577 | 47.089 | met on the schematic (stretch) |
-| OUT_S, as held on the sampling capacitor, back within 0.1% of its settled value after the discharged 2 pF capacitor connects | at most 400 | 237.1 | ns | ss_cold | 166.11 | 237.1 | met on the schematic |
-| OUT_R, as held on the sampling capacitor, back within 0.1% of its settled value after the discharged 2 pF capacitor connects | at most 400 | 235.93 | ns | ss_cold | 164.82 | 235.93 | met on the schematic |
-| phase margin of each buffer's main loop (broken at INN), every code | at least 55 | 65.275 | deg | ff_hot | 65.275 | 75.918 | met on the schematic |
-| phase margin of the local loop through the pull-up error amplifier and MP alone (broken at FBU), every code | at least 50 | 68.423 | deg | ff_hot | 68.423 | 74.21 | met on the schematic |
-| phase margin of the local loop through the pull-down error amplifier and MN alone (broken at FBD), every code | at least 50 | 107.36 | deg | ss_cold | 107.36 | 111.52 | met on the schematic |
-| phase margin of the joint class-AB loop (FBU and FBD broken together), every code | at least 50 | 64.298 | deg | ff_hot | 64.298 | 69.373 | met on the schematic |
-| phase margin of the local loop through Cc, the gain stage and the class-AB stage (broken at Cc's first-stage end), every code | at least 50 | 61.105 | deg | tt | 61.105 | 62.065 | met on the schematic |
+| ratio error before trim, nominal code 8, strip 0 to 110 C, 25 mV of 100 kHz ripple on AVDD, worst of 30 mismatch seeds | at most 1.5 | 0.768 | % | ss_cold sample 30 | 0.032533 | 0.768 | met on the schematic |
+| ratio error after a one-point gain correction at a strip of 27 C | at most 0.5 | 0.077991 | % | ss_cold sample 9 | 0.022506 | 0.077991 | met on the schematic (stretch) |
+| PSRR from AVDD to OUT_S at 100 kHz, ADC load connected | at least 40 | 48.779 | dB | ss_cold | 48.779 | 53.866 | met on the schematic |
+| PSRR from AVDD to OUT_R at 100 kHz, ADC load connected | at least 40 | 48.997 | dB | ss_cold | 48.997 | 54.179 | met on the schematic |
+| PSRR from AVDD to OUT_S at 1 MHz | at least 30 | 45.084 | dB | tt | 45.084 | 45.537 | met on the schematic (stretch) |
+| PSRR from AVDD to OUT_R at 1 MHz | at least 30 | 47.246 | dB | tt | 47.246 | 47.702 | met on the schematic (stretch) |
+| OUT_S, as held on the sampling capacitor, back within 0.1% of its settled value after the discharged 2 pF capacitor connects | at most 400 | 250.67 | ns | ss_cold | 119.59 | 250.67 | met on the schematic |
+| OUT_R, as held on the sampling capacitor, back within 0.1% of its settled value after the discharged 2 pF capacitor connects | at most 400 | 248.4 | ns | ss_cold | 119.6 | 248.4 | met on the schematic |
+| phase margin of each buffer's main loop (broken at INN), every code | at least 55 | 64.701 | deg | ff_hot | 64.701 | 75.218 | met on the schematic |
+| phase margin of the local loop through the pull-up error amplifier and MP alone (broken at FBU), every code | at least 50 | 68.056 | deg | ff_hot | 68.056 | 73.538 | met on the schematic |
+| phase margin of the local loop through the pull-down error amplifier and MN alone (broken at FBD), every code | at least 50 | 106.15 | deg | ss_cold | 106.15 | 110.06 | met on the schematic |
+| phase margin of the joint class-AB loop (FBU and FBD broken together), every code | at least 50 | 63.752 | deg | ff_hot | 63.752 | 68.711 | met on the schematic |
+| phase margin of the local loop through Cc, the gain stage and the class-AB stage (broken at Cc's first-stage end), every code | at least 50 | 59.682 | deg | tt | 59.682 | 60.379 | met on the schematic |
 | phase margin of the current reference's amplifier loop | at least 50 | 59.642 | deg | ff_hot | 59.642 | 63.284 | met on the schematic |
 | phase margin of the reference's VBP loop: replica unit and cascode, follower back to the replica's gate | at least 50 | 65.433 | deg | ff_hot | 65.433 | 71.482 | met on the schematic |
-| mirror-array INL over codes 0 to 15, each output, worst of 30 mismatch seeds, extracted layout | at most 0.25 | 0.021056 | LSB | ss_cold sample 11 | 0.0041473 | 0.021056 | met on the schematic |
-| voltage that each mirror output can still rise before its current falls 1%, every code, strip at 110 C, lowest supply | at least 0.2 | 0.43876 | V | ff_hot vdd=1.62 | 0.43876 | 0.73632 | met on the schematic |
-| lowest of OUT_S and OUT_R at codes 7 to 9, strip 0 to 110 C | at least 0.25 | 0.30348 | V | ss_cold | 0.30348 | 0.40294 | met on the schematic |
-| highest of OUT_S and OUT_R at codes 7 to 9, strip 0 to 110 C | at most 0.55 | 0.46425 | V | ff_hot | 0.34975 | 0.46425 | met on the schematic |
-| AVDD current at code 15, from a transient, typical corner | at most 750 | 439.08 | uA | tt | 439.08 | 439.08 | met on the schematic |
-| reference current within 1% of its final value after AVDD reaches 90%, worst of a 1 us and a 1 ms supply ramp | at most 100 | 22.595 | us | ss_cold | 17.458 | 22.595 | met on the schematic |
-| whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled | at most 1.5 | 0.074113 | % | tt | 0.074113 | 0.074113 | met on the schematic |
-| whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled, every corner | at most 1.5 | 0.074113 | % | tt | 0.06086 | 0.074113 | met on the schematic |
-| the model's strip-to-reference output ratio against the transistors', same corner | at most 0.3 | 0.002076 | % | ff_hot | 0.0001883 | 0.002076 | met on the schematic |
-| class-AB quiescent current of each buffer at every strip temperature, worst of 30 mismatch seeds | at least 20, at most 200 | 45.314 | uA | ss_cold sample 28 | 45.314 | 118.16 | met on the schematic |
+| mirror-array INL over codes 0 to 15, each output, worst of 30 mismatch seeds, extracted layout | at most 0.25 | 0.022312 | LSB | ss_cold sample 18 | 0.0041473 | 0.022312 | met on the schematic |
+| voltage that each mirror output can still rise before its current falls 1%, every code, strip at 110 C, lowest supply | at least 0.2 | 0.43876 | V | ff_hot vdd=1.62 | 0.43876 | 0.73631 | met on the schematic |
+| lowest of OUT_S and OUT_R at codes 7 to 9, strip 0 to 110 C | at least 0.25 | 0.30348 | V | ss_cold | 0.30348 | 0.40293 | met on the schematic |
+| highest of OUT_S and OUT_R at codes 7 to 9, strip 0 to 110 C | at most 0.55 | 0.46424 | V | ff_hot | 0.34974 | 0.46424 | met on the schematic |
+| AVDD current at code 15, from a transient, typical corner | at most 750 | 439.11 | uA | tt | 439.11 | 439.11 | met on the schematic |
+| reference current within 1% of its final value after AVDD reaches 90%, worst of a 1 us and a 1 ms supply ramp | at most 100 | 22.597 | us | ss_cold | 17.459 | 22.597 | met on the schematic |
+| whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled | at most 1.5 | 0.074199 | % | tt | 0.074199 | 0.074199 | met on the schematic |
+| whole channel from power-up, ADC sampling both outputs with ripple on AVDD: ratio error as sampled, every corner | at most 1.5 | 0.074199 | % | tt | 0.060929 | 0.074199 | met on the schematic |
+| the model's strip-to-reference output ratio against the transistors', same corner | at most 0.3 | 0.002332 | % | ff_hot | 0.0001801 | 0.002332 | met on the schematic |
+| class-AB quiescent current of each buffer at every strip temperature, worst of 30 mismatch seeds | at least 20, at most 200 | 39.643 | uA | ss_cold sample 14 | 39.643 | 119.07 | met on the schematic |
 | least VDS - VDSAT of the devices that carry current, less the listed ones, code 8, 1.62 V, 0 and 105 C | at least 50 | 82.33 | mV | ss_cold temp=105 vdd=1.62 | 82.33 | 115.8 | met on the schematic |
 | the model's strip current at code 8 against its design law, 24 units of 4/15 of VT ln 8 / R1 at the die's temperature; the ratio cancels a slip here, and one of 15 % keeps both outputs inside the range rows | at least -4, at most 4 | 2.4174 | % | ff_hot | 1.0735 | 2.4174 | met on the schematic |
-| least PSRR from AVDD to each output over 10 kHz to 1 GHz, ADC switch closed on that output | at least 20 | 27.412 | dB | ff_hot | 27.412 | 30.384 | met on the schematic |
-| PSRR from AVDD to each output at 10 MHz, ADC switch closed on that output | at least 30 | 30.986 | dB | ff_hot | 30.986 | 41.423 | met on the schematic |
-| rms noise of one reading's ratio OUT_S/OUT_R, an estimate from .noise of OUT_S, OUT_R and OUT_S - OUT_R over 10 Hz to 1 GHz, each output on its own closed sampling network: both buffers' own noise plus the common noise through the 600 ns between the two samples | at most 0.05 | 0.14419 | % | ff_hot | 0.13083 | 0.14419 | missed on the schematic |
+| least PSRR from AVDD to each output over 10 kHz to 1 GHz, ADC switch closed on that output | at least 20 | 24.785 | dB | ff_hot | 24.785 | 26.958 | met on the schematic |
+| PSRR from AVDD to each output at 10 MHz, ADC switch closed on that output | at least 30 | 30.534 | dB | ff_hot | 30.534 | 52.781 | met on the schematic |
+| rms noise of one reading's ratio OUT_S/OUT_R, an estimate from .noise of OUT_S, OUT_R and OUT_S - OUT_R over 10 Hz to 1 GHz, each output on its own closed sampling network: both buffers' own noise plus the common noise through the 600 ns between the two samples | at most 0.05 | 0.13997 | % | ff_hot | 0.13034 | 0.13997 | missed on the schematic |
+
+The drawn buffer alone (`signoff/nanrtd_buf.toml`, kind analog) gave SIGNOFF PASS: zero DRC
+markers in KLayout's deck and in Magic's full rules, an LVS match, and the kick on the extracted
+buffer. Its bench holds two buffers wired as the top, biased through a kit-device copy of the
+reference's core and bias sinks, fed from kit res_high_po strips that carry the mirror's current
+from kit units, and loaded by the ADC fixture's kit devices. Its planted layout fault (the input
+pair's n-well tied to AVDD instead of its tail) was caught by LVS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| the buffer alone, extracted: its output, as held on the ADC's sampling capacitor, back within 0.1 % of its settled value after the discharged 2 pF capacitor connects | at most 400 | 249.15 | ns | ss_cold | 119.5 | 249.15 | met |
 
 The drawn mirror alone (`signoff/nanrtd_mirror.toml`, kind analog) gave SIGNOFF PASS: zero DRC
 markers in KLayout's deck and in Magic's full rules, an LVS match of its 236 devices, and INL on
@@ -107,28 +119,32 @@ results and the reference's fix that they led to are in `doc/crossings.md`.
 
 ### Time
 
-That `.ci/run` took 17 min 31 s on 8 cores. The three configurations run side by side, each with
+That `.ci/run` took 20 min 44 s on 8 cores. The four configurations run side by side, each with
 eight simulations at a time. Each bench's time below is the wall time of its runs, summed, from the
 file times in signoff's run folders. Every ngspice run holds one thread, so its CPU time is at most
-its wall time: the simulations' CPU time was at most the sum of the table, 93 minutes, against the
-180 allowed.
+its wall time: the simulations' CPU time was at most the sum of the table, 142 minutes, against the
+180 allowed. The extracted buffers made the channel's benches about 1.9 times slower than with
+the buffers' schematics (93 minutes in all before); the fault failed_op now reruns the range
+bench's 3 runs, not the ratio bench's 90.
 
 | configuration | bench | runs | summed time (min) | longest run (min) |
 |---|---|---|---|---|
-| nanrtd | inl | 90 | 22.5 | 0.30 |
-| nanrtd | ratio | 90 | 13.5 | 0.24 |
-| nanrtd | stab | 3 | 7.9 | 2.73 |
-| nanrtd | channel | 3 | 6.8 | 2.33 |
-| nanrtd | kick | 3 | 5.7 | 2.01 |
-| nanrtd | headroom | 3 | 4.9 | 1.75 |
-| nanrtd | startup | 3 | 4.0 | 1.37 |
-| nanrtd | model (block decks, channel, Icarus) | 3 | 2.3 | 0.82 |
-| nanrtd | range, psrr, noise, idd, margins | 14 | 1.4 | 0.24 |
-| nanrtd | fault failed_op (ratio) | 90 | 14.4 | 0.20 |
-| nanrtd | fault q2h_emitter_open (model) | 3 | 2.1 | 0.82 |
-| nanrtd | fault range_bits_reversed (range) | 3 | 0.6 | 0.23 |
-| nanrtd_mirror | inl, extracted | 90 | 6.4 | 0.14 |
-| nanrtd_mirror | drc, lvs, pex, fault | | 0.4 | |
+| nanrtd | inl | 90 | 36.6 | 0.48 |
+| nanrtd | ratio | 90 | 21.1 | 0.43 |
+| nanrtd | channel | 3 | 14.7 | 4.97 |
+| nanrtd | stab | 3 | 14.1 | 6.30 |
+| nanrtd | kick | 3 | 10.8 | 3.90 |
+| nanrtd | headroom | 3 | 9.8 | 3.38 |
+| nanrtd | startup | 3 | 8.6 | 2.93 |
+| nanrtd | model (block decks, channel, Icarus) | 3 | 3.3 | 1.20 |
+| nanrtd | range, psrr, noise, idd, margins | 14 | 2.2 | 0.42 |
+| nanrtd | fault failed_op (range) | 3 | 2.3 | 0.83 |
+| nanrtd | fault q2h_emitter_open (model) | 3 | 3.5 | 1.33 |
+| nanrtd | fault range_bits_reversed (range) | 3 | 1.4 | 0.50 |
+| nanrtd_buf | kick, extracted | 3 | 6.6 | 2.25 |
+| nanrtd_buf | drc, lvs, pex, fault | | 0.5 | |
+| nanrtd_mirror | inl, extracted | 90 | 6.1 | 0.12 |
+| nanrtd_mirror | drc, lvs, pex, fault | | 0.3 | |
 | nanrtd_crossings | margins | 1 | 0.1 | 0.1 |
 
 Every operating point starts from nodesets taken at ss_cold (`make nodesets`), from which it
@@ -140,7 +156,8 @@ bench from 17 to 24 CPU-minutes a corner to under 3.
 The last release was cut at commit 74f905e (25 December 2026), where `signoff run --release` ended
 SIGNOFF PASS on all three configurations with nothing pending. This state is not a release: the
 project's row reading_noise is unmet and stands in `signoff/pending`, so the channel's
-configuration ends SIGNOFF OPEN.
+configuration ends SIGNOFF OPEN, and the reference is not drawn yet (its locked row ref_pm has
+no configuration until it is; `signoff/pending`).
 
 ## Ports
 
@@ -176,9 +193,9 @@ currents), outside CI:
 
     make records
 
-The mirror's layout, its picture in `doc/plots/`, the block benches at the crossings of the
-specification's ranges (outside CI, recorded in `doc/crossings.md`), and the operating-point
-nodesets, which must be made again after a change of a cell's nets:
+The mirror's and the buffer's layouts, their pictures in `doc/plots/`, the block benches at the
+crossings of the specification's ranges (outside CI, recorded in `doc/crossings.md`), and the
+operating-point nodesets, which must be made again after a change of a cell's nets:
 
     make layout
     make layout-plot
@@ -213,7 +230,7 @@ that failed is listed in `signoff/pending`, with its figure or reason.
 | folder | content |
 |---|---|
 | xschem/ | leaf cells: schematics and symbols (nanrtd_rsense, nanrtd_ref and nanrtd_buf are the edited sources; nanrtd_mirror is typed out by gen_mirror.py beside it) |
-| layout/ | the mirror's Magic script and the script that draws its picture |
+| layout/ | the mirror's and the buffer's Magic scripts, the drawing procedures they share, and the script that draws their pictures |
 | spice/ | the top level, hand-written SPICE with estimated wire loads |
 | model/ | the real-number SystemVerilog model, one block a file, its benches, the generated parameter packages (params/) and the sweep script |
 | benches/ | ngspice decks, one a figure set; model.py and model/ the model bench and its block decks; records/ the benches outside CI and the datasheet's plotting script; lib/ holds the application fixture, the ADC load, the nodesets and the measurement scripts; blocks/ the block benches; crossings.toml the crossing corners, outside CI |

@@ -16,6 +16,7 @@ simulations at each corner. The committed packages in `model/params/` are genera
 | STRIP_F | out | current forced into the strip, A |
 | STRIP_S | in | voltage sensed at the strip's top, V |
 | OUT_S, OUT_R | out | buffered strip and reference voltages, V |
+| OGND_S, OGND_R | in | the buffers' output stages' returns, V; joined to AGND, and the model draws nothing from them |
 
 The strip is the application's: `model/nanrtd_tile.sv` is the nanrtd_rsense cell at the strip's
 temperature over the 5 Ohm return line of `benches/lib/harness.spice`, which takes STRIP_F and
@@ -64,16 +65,17 @@ At the three corners (`model/params/`, from the run named under Agreement):
 | V_ON (V) | 1.31 | 1.48 | 1.22 |
 | UNIT | 0.26630 | 0.26518 | 0.26697 |
 | LAMBDA (1/V) | -1.8e-4 | -2.3e-4 | -1.2e-4 |
-| VOS (uV) at 0.38 V, VOS - DROOP | 2.7 | 43.7 | -347.5 |
-| ROUT (mOhm) | 13.3 | 13.5 | -27.6 |
+| VOS (uV) at 0.38 V, VOS - DROOP | -0.02 | 41.0 | -360.5 |
+| ROUT (mOhm) | -8.6 | -11.6 | -4.0 |
 
 The group weights W0 to W3 come out 1, 2, 4 and 8 within 5 ppm at every corner: the mirror's
 units are nominal in this run, without mismatch.
 
-The buffer's figures are those of release 2's buffer, whose pull-up compensation returns to AVDD.
-Its supply coupling, fitted at 100 kHz and 1 MHz as before, comes out at 2.7e-5 and 1.4e-3 of
-AVDD at tt (OUT_S). Its ROUT at ff_hot comes out negative: OUT rises by 28 uV per mA drawn there.
-The cause was not analysed; the ratio agreement below holds at that corner.
+The buffer's figures are those of release 2's buffer, whose pull-up compensation returns to AVDD,
+simulated from its extracted layout. Its ROUT comes out negative at every corner, -4 to -12 mOhm:
+OUT rises by 4 to 12 uV per mA drawn (with the buffer's schematic it was 13.3 and 13.5 mOhm at tt
+and ss_cold and -27.6 mOhm at ff_hot). The cause was not analysed, and the fit does not bound its
+sign; the ratio agreement below holds at every corner, since the ADC draws no DC current.
 
 ## Agreement
 
@@ -85,7 +87,7 @@ to 0.3 %. The project's row strip_current_law holds the model's strip current at
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model.agree_pct (%) | 0.00028 | 0.00019 | 0.0021 |
+| model.agree_pct (%) | 0.00028 | 0.00018 | 0.0023 |
 | model.istrip_ua (uA) | 35.40 | 28.72 | 50.03 |
 | model.istrip_law_pct (%) | 1.66 | 1.07 | 2.42 |
 
