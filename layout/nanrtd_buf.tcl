@@ -86,12 +86,6 @@ cellname create nanrtd_buf
 load nanrtd_buf
 drc off
 
-proc place {cell name x y orient} {
-    box values 0 0 0 0
-    set inst [getcell $cell $orient child 0 0 parent [g $x]um [g $y]um]
-    select cell $inst
-    identify $name
-}
 
 # FINGER GEOMETRY
 # about the diffusion's centre (x, yc): diffusion x +-(L/2 + 0.29), y +-W/2; stripes at
@@ -106,6 +100,16 @@ proc finger {u name x yc flip} {
         place [ug $u cell] $name $x [expr {$yc - $off}] v
     } else {
         place [ug $u cell] $name $x [expr {$yc + $off}] 0
+    }
+}
+# a row of fingers at one pitch, each named after its device and its count from first
+proc finger_row {u devices x0 yc flip {first 0}} {
+    set count {}
+    for {set i 0} {$i < [llength $devices]} {incr i} {
+        set dev [lindex $devices $i]
+        set n [expr {[dict exists $count $dev] ? [dict get $count $dev] : $first}]
+        finger $u ${dev}_$n [expr {$x0 + $i * [pitch $u]}] $yc $flip
+        dict set count $dev [expr {$n + 1}]
     }
 }
 proc gate_y {u yc flip} {
@@ -246,13 +250,7 @@ set YL 27.0
 set PL [pitch NLD]
 set Y_XL [expr {$YL + 8.25}]
 set Y_LT [expr {$YL + 9.95}]
-set cnt {A 0 B 0}
-for {set i 0} {$i < 4} {incr i} {
-    set t [lindex $LOAD $i]
-    set dev [expr {$t eq "A" ? "M4" : "M3"}]
-    finger NLD ${dev}_[dict get $cnt $t] [expr {$XL0 + $i * $PL}] $YL 1
-    dict incr cnt $t
-}
+finger_row NLD [lmap t $LOAD {expr {$t eq "A" ? "M4" : "M3"}}] $XL0 $YL 1
 set gy [gate_y NLD $YL 1]
 strap NLD $XL0 0 3 $gy
 foreach k {0 1 3 4} {
@@ -339,12 +337,7 @@ set PBP [pitch PB]
 set NB [llength $BANK]
 set Y_BAV 50.6
 set BUSB [dict create MT1 49.8 MTU 49.0]
-set cnt {}
-for {set i 0} {$i < $NB} {incr i} {
-    set dev [lindex $BANK $i]
-    dict incr cnt $dev
-    finger PB ${dev}_[dict get $cnt $dev] [expr {$XB0 + $i * $PBP}] $YB 0
-}
+finger_row PB $BANK $XB0 $YB 0 1
 set gyb [gate_y PB $YB 0]
 strap PB $XB0 0 [expr {$NB - 1}] $gyb
 for {set k 0} {$k <= $NB} {incr k} {
@@ -442,13 +435,7 @@ set MDN {A A B B}
 set XD0 125.0
 set YD 59.0
 set PDN [pitch NDN]
-set cnt {A 0 B 0}
-for {set i 0} {$i < 4} {incr i} {
-    set t [lindex $MDN $i]
-    set dev [expr {$t eq "A" ? "MDN1" : "MDN2"}]
-    finger NDN ${dev}_[dict get $cnt $t] [expr {$XD0 + $i * $PDN}] $YD 0
-    dict incr cnt $t
-}
+finger_row NDN [lmap t $MDN {expr {$t eq "A" ? "MDN1" : "MDN2"}}] $XD0 $YD 0
 set gyd [gate_y NDN $YD 0]
 strap NDN $XD0 0 1 $gyd
 strap NDN $XD0 2 3 $gyd
@@ -566,12 +553,7 @@ set MUNROW {1 3 3 4 4 2}
 set XN0 117.11
 set YN 73.8
 set PNU [pitch NUN]
-set cnt {}
-for {set i 0} {$i < 6} {incr i} {
-    set dev MUN[lindex $MUNROW $i]
-    dict incr cnt $dev
-    finger NUN ${dev}_[dict get $cnt $dev] [expr {$XN0 + $i * $PNU}] $YN 0
-}
+finger_row NUN [lmap k $MUNROW {string cat MUN $k}] $XN0 $YN 0 1
 set gyn [gate_y NUN $YN 0]
 rect m1 [expr {$XN0 - 0.76}] [expr {$gyn - 0.115}] [expr {$XN0 + 2 * $PNU + 0.48}] [expr {$gyn + 0.115}]
 rect m1 [expr {$XN0 + 3 * $PNU - 0.48}] [expr {$gyn - 0.115}] [expr {$XN0 + 5 * $PNU + 0.76}] [expr {$gyn + 0.115}]
@@ -614,13 +596,7 @@ shared_drains eau_mirror $MUPROW
 set XM0 68.34
 set YM 74.8
 set PMU [pitch PUP]
-set cnt {A 0 B 0}
-for {set i 0} {$i < 12} {incr i} {
-    set t [lindex $MUPROW $i]
-    set dev [expr {$t eq "A" ? "MUP1" : "MUP2"}]
-    finger PUP ${dev}_[dict get $cnt $t] [expr {$XM0 + $i * $PMU}] $YM 0
-    dict incr cnt $t
-}
+finger_row PUP [lmap t $MUPROW {expr {$t eq "A" ? "MUP1" : "MUP2"}}] $XM0 $YM 0
 set gym [gate_y PUP $YM 0]
 strap PUP $XM0 0 11 $gym
 set Y_MAV 69.0
@@ -694,12 +670,7 @@ ring p {*}$RN {0 0 1 1}
 set ROW6 {MBN M6 M6 M6 M6}
 set X60 115.14
 set Y6 97.85
-set cnt {}
-for {set i 0} {$i < 5} {incr i} {
-    set dev [lindex $ROW6 $i]
-    dict incr cnt $dev
-    finger PB ${dev}_[dict get $cnt $dev] [expr {$X60 + $i * $PBP}] $Y6 0
-}
+finger_row PB $ROW6 $X60 $Y6 0 1
 set gy6 [gate_y PB $Y6 0]
 strap PB $X60 0 4 $gy6
 set M6R [list 110.0 95.3 129.44 101.4]

@@ -35,12 +35,6 @@ cellname create nanrtd_mirror
 load nanrtd_mirror
 drc off
 
-proc place {cell name x y orient} {
-    box values 0 0 0 0
-    set inst [getcell $cell $orient child 0 0 parent [g $x]um [g $y]um]
-    select cell $inst
-    identify $name
-}
 
 # generated geometry, about the point placed:
 # unit turned 90: diffusion x -2.18..1.82, y +-7.79; gate poly y +-7.5; source bar on top,

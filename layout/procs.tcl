@@ -47,3 +47,11 @@ proc label_at {name layer x y} {
     box values [g $x]um [g $y]um [g $x]um [g $y]um
     label $name c $layer
 }
+
+# an instance of a generated cell, named, placed by its origin
+proc place {cell name x y orient} {
+    box values 0 0 0 0
+    set inst [getcell $cell $orient child 0 0 parent [g $x]um [g $y]um]
+    select cell $inst
+    identify $name
+}
