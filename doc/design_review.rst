@@ -454,7 +454,10 @@ only), as in the README's results.
        channel's margins bench judges every device in place). The noise bench finds each buffer's
        poly resistors by the nets at their ends (zc and CCX, zm and gp, inpf and INP), all
        labelled in the layout. Nodesets taken again with the extraction in, on its labelled nets
-       only.
+       only. The top's estimated wire loads stay, in the top and the probed copy alike: IBS and
+       IBR run from the reference to the buffers, OUT_S and OUT_R from the buffers to the ADC's
+       mux, IR from the mirror to RREF and the reference buffer, and none of those routes lies
+       inside the drawn buffer.
      - Every channel bench runs on the extracted buffer. The ratio bench at tt read I_Q of 71.374
        to 71.829 uA through the ammeters on the extraction, against 71.367 to 71.822 uA on the
        schematic, and the guards passed in every run of the CI run; ``quiescent_current``
