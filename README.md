@@ -52,7 +52,8 @@ four recorded attempts (`doc/failures.md`, "Reading noise"). The channel's three
 were caught (a reversed range bus, a failed operating point, and an emitter of the reference's Q2
 array left open, which moves the model's strip current past the project's strip_current_law row).
 The model rows come from the real-number model with parameters from block simulations at the same
-corner (`doc/model.md`).
+corner (`doc/model.md`). A second clean-clone run, of commit 5e239ef (the layout scripts' shared
+procedures, both GDS unchanged), ended the same way with the same four tables in 20 min 6 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
